@@ -1,0 +1,39 @@
+two-pole loop of ideal elements, broken at the output by Tian's method
+* first stage, inverting, dominant pole
+G1 n1 0 inn 0 {fbsign*gm1}
+R1 n1 0 {r1}
+C1 n1 0 {c1}
+
+* output stage with finite output resistance, second pole
+G2 0 drv n1 0 {gm2}
+Ro drv 0 {ro}
+Co drv 0 {co}
+
+* break
+Vbrk drv fb dc 0 ac {vac}
+Ibrk 0 fb dc 0 ac {iac}
+
+* load, and feedback into a loaded input
+Rl fb 0 {rl}
+Rf fb inn {rf}
+Rg inn 0 {rg}
+Cg inn 0 {cg}
+
+.param fbsign=1
+.param gm1=1m r1=100k c1=1.6n
+.param gm2=10m ro=10k co=100p
+.param rl=4k rf=3k rg=1k cg=100p
+.param vac=1 iac=0
+
+.control
+set filetype=binary
+set appendwrite
+ac dec 100 10 100meg
+write tian.raw v(drv) v(fb) i(vbrk)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 100 10 100meg
+write tian.raw v(drv) v(fb) i(vbrk)
+.endc
+.end

@@ -1,0 +1,1 @@
+from tickbridge import figures, measure, rawfile

@@ -1,0 +1,301 @@
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def tian_loop_gain(v_drv1, v_fb1, i_brk1, v_drv2, v_fb2, i_brk2, iac=1.0):
+    """Loop gain T of a loop broken by Tian's method, from its two AC runs.
+
+    The formula holds for exactly this break. The op-amp drives node drv, and
+    the rest of the loop (load and feedback) hangs on node fb, joined by
+
+        Vbrk drv fb dc 0 ac {vac}
+        Ibrk 0 fb dc 0 ac {iac}
+
+    Run 1 has vac=1 and iac=0, run 2 has vac=0 and iac=1, and each saves
+    v(drv), v(fb) and i(vbrk), the current flowing from drv through Vbrk to
+    fb. Let the rest of the circuit, seen from drv and fb, have the admittance
+    matrix Y, with currents into the circuit
+
+        J_drv = y11 v(drv) + y12 v(fb),   J_fb = y21 v(drv) + y22 v(fb).
+
+    The function returns Tian's loop gain T = (y12 + y21) / (y11 + y22). With
+    the break shorted the determinant is y11 + y12 + y21 + y22, which equals
+    (y11 + y22)(1 + T), and for a loop through one controlled source T is that
+    source's return ratio. The feedback sign is taken out, so a stable
+    negative-feedback loop has T(0) large and positive.
+
+    The run 1 drive is read from the vectors (v_drv1 - v_fb1), and the run 2
+    drive is iac. T is bilinear in the two runs, so the sum or difference of
+    two breaks driven in phase or in anti-phase can be passed as one break.
+    In that case iac=2, because each break carries its own unit current.
+
+    Reference: M. Tian, V. Visvanathan, J. Hantgan and K. Kundert, "Striving
+    for small-signal stability," IEEE Circuits and Devices Magazine, vol. 17,
+    no. 1, pp. 31-41, January 2001.
+    """
+    arrays = [np.asarray(vector, dtype=complex) for vector in
+              (v_drv1, v_fb1, i_brk1, v_drv2, v_fb2, i_brk2)]
+    shape = arrays[0].shape
+    if any(vector.shape != shape for vector in arrays) or arrays[0].size == 0:
+        raise MeasureError("the six vectors must be non-empty and of one length")
+    if not all(np.all(np.isfinite(vector)) for vector in arrays):
+        raise MeasureError("non-finite value in a break vector")
+    v_drv1, v_fb1, i_brk1, v_drv2, v_fb2, i_brk2 = arrays
+
+    # run checks
+    vac = v_drv1 - v_fb1
+    if np.any(np.abs(vac) <= 1e-9 * np.maximum(np.abs(v_drv1), np.abs(v_fb1))):
+        raise MeasureError("run 1 has no voltage drive across Vbrk (runs swapped?)")
+    offset = np.abs(v_drv2 - v_fb2)
+    if np.any(offset > 1e-6 * np.max(np.abs(v_fb2)) + 1e-300):
+        raise MeasureError("run 2 has a voltage across Vbrk (runs swapped?)")
+    if iac == 0:
+        raise MeasureError("iac must not be zero")
+
+    cross = 2 * (v_fb2 * i_brk1 - v_fb1 * i_brk2) - v_fb1 * iac - i_brk2 * vac
+    denominator = iac * vac - cross
+    if np.any(denominator == 0):
+        raise MeasureError("loop gain is infinite at some frequency")
+    return cross / denominator
+
+
+def db(values):
+    magnitude = np.abs(np.asarray(values))
+    if np.any(magnitude == 0) or not np.all(np.isfinite(magnitude)):
+        raise MeasureError("zero or non-finite value has no level in dB")
+    return 20 * np.log10(magnitude)
+
+
+def phase_margin(freq, loop):
+    """Phase margin in degrees and its unity-gain frequency.
+
+    loop is a complex loop gain T as tian_loop_gain returns it, with the
+    feedback sign taken out. The margin is 180 + phase(T) where |T| = 1, with
+    the phase unwrapped from the lowest frequency. The phase at the lowest
+    frequency is taken between -270 and +90 degrees, so a loop whose feedback
+    sign is reversed (T(0) negative) starts at -180 and gives a margin near
+    or below zero. With several unity crossings the lowest margin is returned.
+    """
+    freq, loop = _spectrum(freq, loop)
+    level = db(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase -= 360 * np.ceil((phase[0] - 90) / 360)
+
+    margins = []
+    for lower, fraction in _crossings(level, 0.0):
+        upper = min(lower + 1, len(freq) - 1)
+        frequency = _log_interpolate(freq[lower], freq[upper], fraction)
+        angle = phase[lower] + fraction * (phase[upper] - phase[lower])
+        margins.append((180 + angle, frequency))
+    if not margins:
+        raise MeasureError("loop gain never crosses unity")
+    margin, frequency = min(margins)
+    return float(margin), float(frequency)
+
+
+def unity_gain_frequency(freq, values):
+    """Highest frequency at which |values| falls through 1."""
+    freq, values = _spectrum(freq, values)
+    level = db(values)
+    falling = np.flatnonzero((level[:-1] > 0) & (level[1:] <= 0))
+    if len(falling) == 0:
+        raise MeasureError("gain never falls through unity")
+    lower = falling[-1]
+    fraction = level[lower] / (level[lower] - level[lower + 1])
+    return float(_log_interpolate(freq[lower], freq[lower + 1], fraction))
+
+
+def gain_at(freq, values, f):
+    """Value at frequency f, interpolated in log frequency.
+
+    A complex value is interpolated in dB and unwrapped phase, a real one
+    linearly. f must lie within the sweep.
+    """
+    freq, values = _spectrum(freq, values)
+    if not freq[0] <= f <= freq[-1]:
+        raise MeasureError(f"{f} Hz lies outside the sweep {freq[0]} to {freq[-1]} Hz")
+    position = np.log10(f)
+    grid = np.log10(freq)
+    if np.iscomplexobj(values):
+        level = np.interp(position, grid, db(values))
+        angle = np.interp(position, grid, np.unwrap(np.angle(values)))
+        return complex(10 ** (level / 20) * np.exp(1j * angle))
+    return float(np.interp(position, grid, values))
+
+
+def psrr_db(supply_gain, signal_gain):
+    """Input-referred supply rejection, 20 log10(|signal gain| / |supply gain|)."""
+    result = db(signal_gain) - db(supply_gain)
+    return float(result) if np.ndim(result) == 0 else result
+
+
+def settling_time(t, y, t_start, final, tolerance):
+    """Time from t_start until y last leaves the band final +- tolerance.
+
+    The exit is interpolated between samples. It raises if y is outside the
+    band at the end of the record, and also if it never leaves the band after
+    t_start, because then there is no step to time.
+    """
+    t, y = _waveform(t, y)
+    if tolerance <= 0:
+        raise MeasureError("tolerance must be positive")
+    window = np.flatnonzero(t >= t_start)
+    if len(window) < 2:
+        raise MeasureError(f"fewer than two samples after {t_start} s")
+    t, y = t[window], y[window]
+
+    error = np.abs(y - final) - tolerance
+    if error[-1] > 0:
+        raise MeasureError(f"not settled: {y[-1]} at the end, band {final} +- {tolerance}")
+    outside = np.flatnonzero(error > 0)
+    if len(outside) == 0:
+        raise MeasureError("never outside the band after t_start, no step seen")
+    last = outside[-1]
+    fraction = error[last] / (error[last] - error[last + 1])
+    exit_time = t[last] + fraction * (t[last + 1] - t[last])
+    return float(exit_time - t_start)
+
+
+def slew_rate(t, y, levels=None):
+    """Slope of one edge between two levels, negative for a falling edge.
+
+    The record must hold one edge, from a settled start (y[0]) to a settled
+    end (y[-1]). By default the levels are the 10 % and 90 % points of that
+    step. Given levels (a pair, either order) are taken in the edge's own
+    direction. The times are those of the first crossing of the first level
+    and the next crossing of the second.
+    """
+    t, y = _waveform(t, y)
+    step = y[-1] - y[0]
+    if step == 0:
+        raise MeasureError("no edge: the record starts and ends at one level")
+    direction = np.sign(step)
+    if levels is None:
+        first, second = y[0] + 0.1 * step, y[0] + 0.9 * step
+    else:
+        first, second = sorted(levels, key=lambda level: direction * level)
+        if first == second:
+            raise MeasureError("the two levels are equal")
+
+    t_first, index = _first_crossing(t, y, first, direction, 0)
+    t_second, _ = _first_crossing(t, y, second, direction, index)
+    if t_second == t_first:
+        raise MeasureError("both levels crossed at one instant")
+    return float((second - first) / (t_second - t_first))
+
+
+def overshoot(t, y, initial, final):
+    """Peak excursion beyond final, as a fraction of the step final - initial.
+
+    y must start nearer initial and end nearer final. A response that never
+    passes final gives 0.
+    """
+    t, y = _waveform(t, y)
+    step = final - initial
+    if step == 0:
+        raise MeasureError("initial and final are equal")
+    progress = (y - initial) / step
+    if not (progress[0] < 0.5 < progress[-1]):
+        raise MeasureError("the record does not step from initial to final")
+    return float(max(progress.max() - 1.0, 0.0))
+
+
+def integrated_noise(freq, density, f_low, f_high):
+    """Rms noise over f_low..f_high from a density in V/sqrt(Hz).
+
+    The power density is integrated by trapezoids over the sweep points, with
+    the band edges interpolated in log frequency.
+    """
+    freq, density = _spectrum(freq, density)
+    if not freq[0] <= f_low < f_high <= freq[-1]:
+        raise MeasureError(f"band {f_low} to {f_high} Hz is empty or outside the sweep")
+    power = np.abs(density) ** 2
+
+    inside = (freq > f_low) & (freq < f_high)
+    edges = np.interp(np.log10([f_low, f_high]), np.log10(freq), power)
+    band_freq = np.concatenate(([f_low], freq[inside], [f_high]))
+    band_power = np.concatenate(([edges[0]], power[inside], [edges[1]]))
+    area = np.sum(0.5 * (band_power[1:] + band_power[:-1]) * np.diff(band_freq))
+    return float(np.sqrt(area))
+
+
+def worst(values, sense):
+    """Worst (corner, value) of values by corner name.
+
+    sense is 'max' when a larger value is worse and 'min' when a smaller one
+    is. Corners are visited in name order, so the answer does not depend on
+    the order of the dict, and a tie goes to the first name.
+    """
+    if sense not in ("max", "min"):
+        raise MeasureError(f"sense must be 'max' or 'min', not {sense!r}")
+    if not values:
+        raise MeasureError("no corners")
+    items = sorted((str(corner), float(value)) for corner, value in values.items())
+    if not all(np.isfinite(value) for _, value in items):
+        raise MeasureError(f"non-finite value among {dict(items)}")
+    pick = max if sense == "max" else min
+    return pick(items, key=lambda item: item[1])
+
+
+# input checks
+
+def _spectrum(freq, values):
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values)
+    if freq.ndim != 1 or freq.shape != values.shape or len(freq) < 2:
+        raise MeasureError("frequency and values must be 1-D of one length, 2 points or more")
+    if not np.all(np.isfinite(freq)) or not np.all(np.isfinite(values)):
+        raise MeasureError("non-finite frequency or value")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency must be positive and rising")
+    return freq, values
+
+
+def _waveform(t, y):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y)
+    if np.iscomplexobj(y):
+        raise MeasureError("a waveform must be real")
+    y = y.astype(float)
+    if t.ndim != 1 or t.shape != y.shape or len(t) < 2:
+        raise MeasureError("time and values must be 1-D of one length, 2 points or more")
+    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(y)):
+        raise MeasureError("non-finite time or value")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time must not decrease")
+    return t, y
+
+
+# crossings
+
+def _crossings(values, level):
+    """(index, fraction) of each point where values crosses level.
+
+    A sample exactly on level counts once, as fraction 0.
+    """
+    offset = values - level
+    found = []
+    for index in range(len(offset)):
+        if offset[index] == 0:
+            found.append((index, 0.0))
+        elif index + 1 < len(offset) and offset[index] * offset[index + 1] < 0:
+            found.append((index, offset[index] / (offset[index] - offset[index + 1])))
+    return found
+
+
+def _log_interpolate(low, high, fraction):
+    return low * (high / low) ** fraction
+
+
+def _first_crossing(t, y, level, direction, start):
+    offset = direction * (y[start:] - level)
+    after = np.flatnonzero((offset[:-1] < 0) & (offset[1:] >= 0))
+    if len(after) == 0:
+        raise MeasureError(f"the edge never crosses {level}")
+    index = start + after[0]
+    span = y[index + 1] - y[index]
+    fraction = (level - y[index]) / span
+    return t[index] + fraction * (t[index + 1] - t[index]), index

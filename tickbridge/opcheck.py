@@ -1,0 +1,124 @@
+"""Vgs - Vth and Vds - Vdsat of every transistor, at OUT - VREF of -0.5, 0 and +0.5 V."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+LEVELS = (-0.5, 0.0, 0.5)
+GAIN = 32
+KIT_MOS = re.compile(r"sky130_fd_pr__([np])fet_\w+", re.I)
+SWITCHES = re.compile(r"\.xgain\.")
+
+
+def subcircuits(text):
+    """Each subcircuit's instance lines, by lower-case name."""
+    found, name = {}, None
+    for line in text.replace("\n+", " ").split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            name = words[1].lower()
+            found[name] = []
+        elif head == ".ends":
+            name = None
+        elif name and head[0] == "x":
+            found[name].append(words)
+    return found
+
+
+def transistors(cells, top, path):
+    """(ngspice device name, 'n' or 'p') of every kit MOS below the instance path."""
+    for words in cells.get(top, []):
+        model = next((word for word in reversed(words[1:]) if "=" not in word), "")
+        here = f"{path}.{words[0].lower()}"
+        if kind := KIT_MOS.fullmatch(model):
+            yield f"m{here}.m{model.lower()}", kind[1].lower()
+        elif model.lower() in cells:
+            yield from transistors(cells, model.lower(), here)
+
+
+def top_level(root):
+    """The tickbridge subcircuit without its includes, which the cells' netlist replaces."""
+    text = (root / "spice" / "tickbridge.spice").read_text()
+    return "\n".join(line for line in text.split("\n") if not line.lower().startswith(".include"))
+
+
+def deck(header, netlist, root, devices):
+    probes = [f"@{name}[{part}]" for name, _ in devices for part in ("vgs", "vth", "vds", "vdsat")]
+    lines = [
+        "* operating-point check",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        top_level(root),
+        f'.include "{root / "benches" / "fixture.spice"}"',
+        "xdut VDD_IP VSS_IP INP INN IBIAS SEL8 SEL32 OUT VREF tickbridge",
+        ".control",
+    ]
+    for index, level in enumerate(LEVELS):
+        lines += [f"alterparam vsig={level / GAIN}", "reset", "op", f"echo opcheck level {index}"]
+        lines += [f"print {probe}" for probe in probes]
+        lines += ["print v(out)-v(vref)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse(text, devices):
+    """{level index: {probe: value}}; every probe must be printed once at every level."""
+    values, level = {}, None
+    for line in text.split("\n"):
+        if match := re.match(r"opcheck level (\d+)", line):
+            level = int(match[1])
+            values[level] = {}
+        elif level is not None and (match := re.match(r"\s*(@\S+|v\(out\)-v\(vref\))\s*=\s*(\S+)", line)):
+            values[level][match[1].lower()] = float(match[2])
+    wanted = [f"@{name}[{part}]" for name, _ in devices for part in ("vgs", "vth", "vds", "vdsat")]
+    for index in range(len(LEVELS)):
+        missing = [probe for probe in wanted if probe not in values.get(index, {})]
+        if missing:
+            raise SystemExit(f"opcheck: level {index} lacks {len(missing)} values, first {missing[0]}")
+    return values
+
+
+def report(values, devices):
+    worst = {}
+    print(f"{'device':48s}" + "".join(f"  vov@{level:+.1f}  vdsm@{level:+.1f}" for level in LEVELS))
+    for name, kind in devices:
+        cells = []
+        for index in range(len(LEVELS)):
+            get = values[index]
+            # ngspice gives a pmos its magnitudes, and a switch may run with drain and source swapped
+            overdrive = abs(get[f"@{name}[vgs]"]) - abs(get[f"@{name}[vth]"])
+            headroom = abs(get[f"@{name}[vds]"]) - abs(get[f"@{name}[vdsat]"])
+            cells.append(f"  {overdrive:8.3f}  {headroom:9.3f}")
+            if not SWITCHES.search(name):
+                worst[name] = min(worst.get(name, 1e9), headroom)
+        print(f"{name[2:].split('.msky130')[0]:48s}" + "".join(cells) + "  switch or logic" * bool(SWITCHES.search(name)))
+    for index, level in enumerate(LEVELS):
+        print(f"out_minus_vref_{index} = {values[index]['v(out)-v(vref)']:.4f}")
+    name = min(worst, key=worst.get)
+    print(f"worst saturation margin: {name[2:].split('.msky130')[0]}")
+    print(f"opcheck_worst_vds_margin_mv = {worst[name] * 1e3:.1f}")
+
+
+def main():
+    root = Path.cwd()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    cells = subcircuits(netlist.read_text() + "\n" + top_level(root))
+    devices = list(transistors(cells, "tickbridge", ".xdut"))
+    if not devices:
+        raise SystemExit("opcheck: no transistor found below tickbridge")
+    (folder / "opcheck.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], netlist, root, devices))
+    done = subprocess.run(["ngspice", "-b", "opcheck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / "opcheck.log").write_text(done.stdout + done.stderr)
+    if done.returncode or re.search(r"(?m)^\s*(Error|error:)", done.stdout + done.stderr):
+        raise SystemExit(f"opcheck: ngspice failed, see {folder / 'opcheck.log'}")
+    report(parse(done.stdout, devices), devices)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

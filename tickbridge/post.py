@@ -1,0 +1,200 @@
+"""Figures that .meas can't make well, read from the raw files a bench wrote in its run folder."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, rawfile
+
+GAIN = 32
+STEP = 0.5
+BAND = 0.001 * STEP
+
+
+def load(name, count=1):
+    plots = rawfile.read(Path(os.environ.get("SIGNOFF_DIR", ".")) / name)
+    if len(plots) != count:
+        raise SystemExit(f"{name}: {len(plots)} plots, expected {count}")
+    return plots[0] if count == 1 else plots
+
+
+def show(name, value, digits=5):
+    if not np.isfinite(value):
+        raise SystemExit(f"{name} is not a number")
+    print(f"{name} = {value:.{digits}g}")
+
+
+def at(plot, values, frequency):
+    return measure.gain_at(plot.scale, values, frequency)
+
+
+def psr():
+    supply = load("psr_supply.raw")
+    out = supply["v(out)"] - supply["v(vref)"]
+    ripple = supply["v(vdd)"]
+    show("supply_gain_1m_db", measure.db(at(supply, out / ripple, 1e6)))
+    show("supply_gain_1k_db", measure.db(at(supply, out / ripple, 1e3)))
+    show("supply_gain_max_db", float(np.max(20 * np.log10(np.abs(out / ripple)))))
+
+    # shares at 1 MHz, each over the ripple at the pin
+    o1, o2 = supply["v(xdut.o1)"], supply["v(xdut.o2)"]
+    show("vref_ripple_1m_db", measure.db(at(supply, supply["v(vref)"] / ripple, 1e6)))
+    show("o_common_1m_db", measure.db(at(supply, (o1 + o2) / 2 / ripple, 1e6)))
+    show("o_differential_1m_db", measure.db(at(supply, (o1 - o2) / ripple, 1e6)))
+
+    signal = load("psr_signal.raw")
+    gain = (signal["v(out)"] - signal["v(vref)"]) / (signal["v(inp)"] - signal["v(inn)"])
+    show("gain_1k", abs(at(signal, gain, 1e3)))
+    show("psrr_1k_db", measure.psrr_db(at(supply, out / ripple, 1e3), at(signal, gain, 1e3)))
+    show("psrr_1m_db", measure.psrr_db(at(supply, out / ripple, 1e6), at(signal, gain, 1e6)))
+
+    ground = load("psr_ground.raw")
+    bounce = (ground["v(out)"] - ground["v(vref)"]) / ground["v(vss_ip)"]
+    show("gain_vss_1m_db", measure.db(at(ground, bounce, 1e6)))
+
+    common = load("psr_common.raw")
+    common_in = (common["v(inp)"] + common["v(inn)"]) / 2
+    common_gain = (common["v(out)"] - common["v(vref)"]) / common_in
+    show("cmrr_1k_db", measure.psrr_db(at(common, common_gain, 1e3), at(signal, gain, 1e3)))
+    show("cmrr_1m_db", measure.psrr_db(at(common, common_gain, 1e6), at(signal, gain, 1e6)))
+    pair = (common["v(xdut.o1)"] + common["v(xdut.o2)"]) / 2 / common_in
+    show("o_over_common_in_1m", abs(at(common, pair, 1e6)))
+
+    follower = load("psr_opamp.raw")
+    error = follower["v(cmo)"] - follower["v(cmi)"]
+    show("cmrr_diff_opamp_1k_db", measure.psrr_db(at(follower, error, 1e3), at(follower, follower["v(cmi)"], 1e3)))
+
+
+def gain():
+    sweep = load("gain32_sweep.raw")
+    out = sweep["v(out)"] - sweep["v(vref)"]
+    differential = sweep["v(inp)"] - sweep["v(inn)"]
+    slope = np.gradient(out, differential)
+    middle = int(np.argmin(np.abs(out)))
+    inside = np.abs(slope / slope[middle] - 1) <= 0.01
+    low = high = middle
+    while low > 0 and inside[low - 1]:
+        low -= 1
+    while high < len(out) - 1 and inside[high + 1]:
+        high += 1
+    if low == 0 or high == len(out) - 1:
+        raise SystemExit("gain: the sweep does not reach the end of the linear range")
+    show("swing_low_v", out[low])
+    show("swing_high_v", out[high])
+
+
+LOOPS = {
+    "in1": (("v(d1)", "v(o1)", "i(vb1)"), 1),
+    "in2": (("v(d2)", "v(o2)", "i(vb2)"), 1),
+    "cm": (("v(d1)", "v(o1)", "i(vb1)"), ("v(d2)", "v(o2)", "i(vb2)"), 1),
+    "dm": (("v(d1)", "v(o1)", "i(vb1)"), ("v(d2)", "v(o2)", "i(vb2)"), -1),
+    "diff": (("v(out)", "v(sout)", "i(vb4)"), 1),
+    "vref": (("v(vref)", "v(svref)", "i(vb3)"), 1),
+}
+
+NAMES = {
+    "in1_32": "in1", "in2_32": "in2", "in1_8": "in1_gain8", "in2_8": "in2_gain8",
+    "cm_32": "cm_32", "dm_32": "dm_32", "cm_8": "cm_8", "dm_8": "dm_8", "diff": "diff", "vref": "vref",
+}
+
+
+def loop_gain(name):
+    kind = name.split("_")[0]
+    runs = [load(f"loop_{name}_v.raw"), load(f"loop_{name}_i.raw")]
+    probes = LOOPS[kind]
+    vectors = []
+    for run in runs:
+        if len(probes) == 2:
+            vectors += [run[probe] for probe in probes[0]]
+        else:
+            vectors += [run[first] + probes[2] * run[second] for first, second in zip(probes[0], probes[1])]
+    return runs[0].scale, measure.tian_loop_gain(*vectors, iac=2.0 if len(probes) == 3 else 1.0)
+
+
+def loop():
+    for name, label in NAMES.items():
+        frequency, loop = loop_gain(name)
+        margin, unity = measure.phase_margin(frequency, loop)
+        show(f"pm_{label}_deg", margin, 4)
+        if name in ("in1_32", "in1_8", "cm_32", "diff", "vref"):
+            show(f"ugf_{label}_mhz", unity / 1e6, 4)
+    for name in ("in1_32", "diff", "vref"):
+        frequency, loop = loop_gain(name)
+        show(f"loop_1k_{NAMES[name]}_db", measure.db(loop[0]), 4)
+
+
+def window(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 3:
+        raise SystemExit(f"no samples between {start} and {stop} s")
+    return float(np.mean(values[inside]))
+
+
+def step():
+    edge = 2e-6
+    diff = load("step_diff.raw")
+    time, out = diff.scale, diff["v(out)"] - diff["v(vref)"]
+    initial, final = window(time, out, edge - 0.5e-6, edge), window(time, out, time[-1] - 0.5e-6, time[-1])
+    if abs(final - initial - STEP) > 0.05 * STEP:
+        raise SystemExit(f"step: the output moved {final - initial:.4f} V, not {STEP} V")
+    after = time >= edge
+    show("settle_us", measure.settling_time(time, out, edge, final, BAND) * 1e6, 4)
+    show("overshoot_pct", measure.overshoot(time[after], out[after], initial, final) * 100, 4)
+    show("slew_v_per_us", measure.slew_rate(time[after], out[after]) / 1e6, 4)
+
+    common = load("step_cm.raw")
+    time, out = common.scale, common["v(out)"] - common["v(vref)"]
+    before, final = window(time, out, edge - 0.5e-6, edge), window(time, out, time[-1] - 0.5e-6, time[-1])
+    after = time >= edge
+    show("cm_step_peak_mv", float(np.max(np.abs(out[after] - before))) * 1e3, 4)
+    show("cm_step_shift_mv", (final - before) * 1e3, 4)
+    moved = np.abs(out[after] - final) > BAND
+    show("cm_settle_us", measure.settling_time(time, out, edge, final, BAND) * 1e6 if moved.any() else 0.0, 4)
+
+
+def main_function():
+    # adc clock: hold from 1 us for 1 us in every 2 us; sample mid-hold from the third period on
+    samples, inputs = [], []
+    for name in ("main_low.raw", "main_high.raw"):
+        run = load(name)
+        held = run["v(adco)"] - run["v(adcr)"]
+        times = np.arange(5.5e-6, run.scale[-1], 2e-6)
+        values = np.interp(times, run.scale, held)
+        if len(values) < 6:
+            raise SystemExit(f"{name}: only {len(values)} adc samples")
+        samples.append(values)
+        inputs.append(window(run.scale, run["v(inp)"] - run["v(inn)"], 4e-6, run.scale[-1]))
+    gain = (np.mean(samples[1]) - np.mean(samples[0])) / (inputs[1] - inputs[0])
+    show("gain_adc", gain)
+    show("gain_error_pct", abs(gain / GAIN - 1) * 100, 4)
+    show("sample_spread_mv", max(float(np.ptp(values)) for values in samples) * 1e3, 4)
+
+
+def modes():
+    run = load("modes.raw")
+    time, out = run.scale, run["v(out)"] - run["v(vref)"]
+    events = [("powerup", 5e-6, 40e-6), ("sel01", 40e-6, 65e-6), ("sel11", 65e-6, 90e-6), ("sel10", 90e-6, 115e-6)]
+    recoveries = []
+    for name, start, stop in events:
+        inside = (time >= start) & (time <= stop)
+        final = window(time, out, stop - 2e-6, stop)
+        tail = (time >= stop - 2e-6) & inside
+        if np.ptp(out[tail]) > BAND:
+            print(f"{name}: OUT still moves by {np.ptp(out[tail]) * 1e3:.2f} mV at the end of its phase")
+            recovery = (stop - start) * 1e6
+        else:
+            recovery = measure.settling_time(time[inside], out[inside], start, final, BAND) * 1e6
+        show(f"recover_{name}_us", recovery, 4)
+        show(f"out_{name}_mv", final * 1e3, 4)
+        recoveries.append(recovery)
+    show("recover_us", max(recoveries), 4)
+
+
+BENCHES = {"psr": psr, "gain": gain, "loop": loop, "step": step, "main": main_function, "modes": modes}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m tickbridge.post {{{','.join(BENCHES)}}}")
+    BENCHES[sys.argv[1]]()

@@ -1,0 +1,48 @@
+"""Runs benches through signoff sim at the chosen corners and prints one table of their figures."""
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import figures
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python3 -m tickbridge.table")
+    parser.add_argument("benches", nargs="+")
+    parser.add_argument("--config", default="signoff/tickbridge.toml")
+    parser.add_argument("--corner", default="tt,ss_cold,ss_hot,ff_hot")
+    parser.add_argument("--out", default="build/bench")
+    parser.add_argument("--schematic", action="store_true")
+    args = parser.parse_args()
+
+    command = ["signoff", "sim", args.config, *args.benches, "--corner", args.corner, "--samples", "0", "--out", args.out]
+    done = subprocess.run(command + ["--schematic"] * args.schematic, capture_output=True, text=True)
+    print(done.stdout, end="", file=sys.stderr)
+
+    corners = args.corner.split(",")
+    columns = {corner: {} for corner in corners}
+    broken = []
+    for bench in args.benches:
+        for corner in corners:
+            folder = Path(args.out, "spec", bench, re.sub(r"[^\w.+-]", "_", corner))
+            logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).exists()]
+            if not logs:
+                broken.append(f"{bench} at {corner}: no log in {folder}")
+                continue
+            try:
+                columns[corner][bench] = figures.parse("\n".join(log.read_text() for log in logs))
+            except figures.FigureError as error:
+                broken.append(f"{bench} at {corner}: {error}")
+            if bench == "opcheck" and (folder / "command.log").exists():
+                print(f"{bench} at {corner}:\n{(folder / 'command.log').read_text()}")
+    print(figures.table(columns))
+    for line in broken:
+        print(line, file=sys.stderr)
+    return 1 if broken or done.returncode not in (0, 1) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
