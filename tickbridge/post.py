@@ -43,6 +43,8 @@ def psr():
     show("vref_ripple_1m_db", measure.db(at(supply, supply["v(vref)"] / ripple, 1e6)))
     show("o_common_1m_db", measure.db(at(supply, (o1 + o2) / 2 / ripple, 1e6)))
     show("o_differential_1m_db", measure.db(at(supply, (o1 - o2) / ripple, 1e6)))
+    # in1 and in2 pass the ripple as 1/(1 + A) at 1 MHz, so their ratio shows the spread of their GBW
+    show("o1_over_o2_1m_pct", (abs(at(supply, o1, 1e6)) / abs(at(supply, o2, 1e6)) - 1) * 100, 4)
 
     signal = load("psr_signal.raw")
     gain = (signal["v(out)"] - signal["v(vref)"]) / (signal["v(inp)"] - signal["v(inn)"])
