@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation. A second reading of
+the plan and the specification followed. Each finding below names the failing case, its severity,
+the fix taken and the run that covers it. Figures are from the schematic, from ``make bench`` and
+``signoff sim ... --samples 10`` at commit 813d561 unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - The 1 MHz supply paths were added in quadrature in the plan. One ripple drives them all, so
+       they add in phase, and the plan's own targets summed to -30.2 dB.
+     - blocks supply_gain_1m
+     - Budget as a sum of path magnitudes, -35 dB at every corner and sample. The psr bench
+       prints the VREF, O1 and O2 common and O1 - O2 shares at 1 MHz.
+     - psr at four corners: -40.2 dB worst (ff_hot). Ten mismatch samples at tt: see R2.
+   * - R2
+     - A GBW mismatch of in1 and in2 turns their common VDD response into a differential one at
+       1 MHz, where the differential loop gain is below 1.
+     - blocks supply_gain_1m_mismatch
+     - One shared tail line for in1 and in2 from the bias block, tails and sinks built from one
+       repeated unit, equal Cc.
+     - psr samples print o_differential_1m_db and o1_over_o2_1m_pct (-1.1 to +0.6 % in ten
+       samples at tt). Open against the path's own -52 dB budget (R11).
+   * - R3
+     - At ss_cold the diffamp and VREF buffer pairs (pfet_01v8_lvt, threshold near 0.70 V) had no
+       tail headroom at mid-supply input, and a pfet_01v8 load left opamp_n's pair 0.1 V.
+     - blocks settling and main at ss_cold
+     - No cascoded tails. PMOS pairs in weak inversion in wells tied to their sources. Two shunts
+       to VSS at the diffamp op-amp inputs. pfet_01v8_lvt loads in opamp_n. The bias reference
+       branch uses pfet_01v8_lvt too, since pfet_01v8 needs 1.36 V there.
+     - ``make opcheck CORNER=ss_cold`` at OUT - VREF of -0.5, 0 and +0.5 V: 84 mV worst
+       (in1 input pair). step, main and psr met at ss_cold.
+   * - R4
+     - The common-mode loop of in1 and in2 has a feedback factor near 1, and a single Tian break
+       mixes it with the differential loop.
+     - blocks pm_in1, pm_in2
+     - 5 pF feed-forward capacitors, unity-gain compensation. The loop bench also breaks both
+       outputs in phase and in anti-phase, at gains 8 and 32, as rows of the project's own.
+       The worst corner turned out to be ff_hot, not ss_cold.
+     - loop at four corners: common-mode margin 63.6 deg worst (ff_hot, gain 8), differential
+       100.8 deg. step prints the 10 mV common-mode step (0.39 mV peak at OUT).
+   * - R5
+     - Regular-threshold gates at mid-supply reach 20 kOhm at ss_cold, and the feed-forward
+       capacitor multiplies gate and tap resistance by the gain.
+     - blocks settling at ss_cold
+     - nfet_01v8_lvt and pfet_01v8_lvt gates, 80 kOhm string.
+     - loop prints the gate resistance from the operating point: 737 Ohm worst (ss_cold).
+       step at gain 32: 8.7 us worst (ss_hot).
+   * - R6
+     - Code 00 opened all four gates and left in1 and in2 open loop.
+     - the IP fails in a state the pins allow
+     - Decode in gainnet: gain-32 gates on SEL32, gain-8 gates on SEL8 or not SEL32.
+     - modes, power-up at 00 then 01, 11 and 10 with 1 ns edges: 6.4 us worst recovery (ss_hot)
+       against the project row of 15 us.
+   * - R7
+     - psrr_1k rests on the diffamp op-amp's CMRR, not on resistor matching.
+     - risks psrr_1k
+     - Tail in saturation.
+     - psr prints cmrr_diff_opamp_1k_db: 72.4 dB worst (ff_hot). psrr_1k 94.0 dB worst.
+   * - R8
+     - Claim that kind models can't simulate the extracted core.
+     - not a fault
+     - None.
+     - To be checked once the core is drawn (listed in signoff/pending).
+   * - R9
+     - The VREF pin feeds the ADC, but no VREF load was specified or simulated. A large external
+       decoupling capacitor would put the buffer's output pole near its GBW.
+     - risks pm_vref
+     - The pin table limits the VREF load to one sampling switch and 2 pF with no external
+       decoupling. Every bench carries that load on VREF, clocked in main.
+     - loop: pm_vref 65.7 deg worst (ff_hot). main samples VREF through its own switch.
+   * - R10
+     - Code 11 was expected to give a gain of about 13. The two closed gates short the three
+       segments between the gain-8 and gain-32 taps, so the string acts as 58 units around 2.
+     - documentation only
+     - The pin table gives the gain of code 11 as 22 to 29, set by the gate resistance. No code
+       opens the loop.
+     - modes at code 11: OUT of 71 to 106 mV for an input near 3.6 mV.
+   * - R11
+     - The pfet_01v8_lvt mirror of opamp_n has a threshold mismatch coefficient of
+       10.9 mV um, so the in1 and in2 mismatch path reaches -43.4 dB at 1 MHz in the worst of
+       ten samples, against -52 dB budgeted. O1 and O2 also carry the input common mode at
+       -5 dB, which the difference amplifier's resistor mismatch lets through (cmrr_1m_db
+       49.9 dB in the worst sample).
+     - margin on supply_gain_1m_mismatch
+     - None yet. The row is met with 6.5 dB to spare.
+     - psr, ten samples at tt: supply_gain_1m_db -36.5 dB worst, o_differential_1m_db
+       -43.4 dB worst.
+   * - R12
+     - The shunts of the difference amplifier undo the cancellation of resistor mismatch at
+       1 kHz that R7 relied on, so resistor mismatch reaches the 1 kHz supply figure.
+     - margin on psrr_1k
+     - None needed: common-centroid resistor row in the layout.
+     - psr, ten samples at tt: psrr_1k_db 89.0 dB worst, cmrr_diff_opamp_1k_db 68.4 dB worst.
+   * - R13
+     - opamp_n as a plain two-stage drives about 24 kOhm (string and difference amplifier) and
+       reached 58 to 65 dB at ff_hot, a gain error of 1.6 to 3.9 %.
+     - blocks gain_error at ff_hot
+     - nfet_01v8_lvt cascodes on the pair and a pfet_01v8_lvt cascode on the output side of the
+       mirror. The tail stays uncascoded.
+     - gain at four corners: 0.80 % worst (ff_hot).
