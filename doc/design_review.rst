@@ -36,7 +36,8 @@ the fix taken and the run that covers it. Figures are from the schematic, from `
      - blocks settling and main at ss_cold
      - No cascoded tails. PMOS pairs in weak inversion in wells tied to their sources. Two shunts
        to VSS at the diffamp op-amp inputs. pfet_01v8_lvt loads in opamp_n. The bias reference
-       branch uses pfet_01v8_lvt too, since pfet_01v8 needs 1.36 V there.
+       branch uses pfet_01v8_lvt too, since pfet_01v8 needs 1.36 V there (operating point of
+       the diode alone).
      - ``make opcheck CORNER=ss_cold`` at OUT - VREF of -0.5, 0 and +0.5 V: 84 mV worst
        (in1 input pair). step, main and psr met at ss_cold.
    * - R4
@@ -103,7 +104,8 @@ the fix taken and the run that covers it. Figures are from the schematic, from `
      - psr, ten samples at tt: psrr_1k_db 89.0 dB worst, cmrr_diff_opamp_1k_db 68.4 dB worst.
    * - R13
      - opamp_n as a plain two-stage drives about 24 kOhm (string and difference amplifier) and
-       reached 58 to 65 dB at ff_hot, a gain error of 1.6 to 3.9 %.
+       reached 58 to 65 dB at ff_hot, a gain error of 1.6 to 3.9 % (block bench outside the
+       project bench set).
      - blocks gain_error at ff_hot
      - nfet_01v8_lvt cascodes on the pair and a pfet_01v8_lvt cascode on the output side of the
        mirror. The tail stays uncascoded.

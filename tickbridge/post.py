@@ -116,15 +116,17 @@ def loop_gain(name):
 
 
 def loop():
+    low_end = {}
     for name, label in NAMES.items():
         frequency, loop = loop_gain(name)
         margin, unity = measure.phase_margin(frequency, loop)
         show(f"pm_{label}_deg", margin, 4)
         if name in ("in1_32", "in1_8", "cm_32", "diff", "vref"):
             show(f"ugf_{label}_mhz", unity / 1e6, 4)
-    for name in ("in1_32", "diff", "vref"):
-        frequency, loop = loop_gain(name)
-        show(f"loop_1k_{NAMES[name]}_db", measure.db(loop[0]), 4)
+        if name in ("in1_32", "diff", "vref"):
+            low_end[label] = loop[0]
+    for label, value in low_end.items():
+        show(f"loop_1k_{label}_db", measure.db(value), 4)
 
 
 def window(time, values, start, stop):
