@@ -17,9 +17,4 @@ XR9 P R9 VSS sky130_fd_pr__res_high_po w=1.41 l=107.34
 XR10 R9 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=107.34
 XR11 N R11 VSS sky130_fd_pr__res_high_po w=1.41 l=107.34
 XR12 R11 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=107.34
-
-* wire estimate
-CwP P VSS 15f
-* wire estimate
-CwN N VSS 15f
 .ends
