@@ -12,4 +12,4 @@ for index in range(64):
         print("\n* middle eight, taps A8 A32 B32 B8")
     if index == 36:
         print()
-    print(f"XR{index + 1} {node(index)} {node(index + 1)} VSS sky130_fd_pr__res_high_po w=2.85 l=9.7")
+    print(f"XR{index + 1} {node(index)} {node(index + 1)} VSS sky130_fd_pr__res_high_po w=5.73 l=21.3")
