@@ -18,8 +18,8 @@ Rb2 BRP BRB {1k*(1+imb)}
 Rb3 VDD INN {1k*(1+imb)}
 Rb4 INN BRB {1k*(1-imb)}
 Vsig INP BRP dc {vsig} ac {acsig} pulse({vsig} {vsig+vstep} {tstep} 1n 1n 1 2)
-Vcm BRB 0 dc 0 ac {2*accm} pulse(0 {2*vcm} {tcm} 1n 1n 1 2)
-.param tcm=1 accm=0
+Vcm BRB 0 dc 0 ac {2*accm} pulse(0 {2*vcm} {tcm} 1n 1n {tcmw} 2)
+.param tcm=1 tcmw=1 accm=0
 
 * soc reference, 10 uA with its source impedance to its own rail
 Iref VDD IBIAS 10u

@@ -1,4 +1,4 @@
-Tick-Bridge power-up with the select pins at 00, then 01, 11 and 10
+Tick-Bridge power-up with the select pins at 00, then 01, 11 and 10, and the gain at each code
 .include ../spice/tickbridge.spice
 .include fixture.spice
 xdut VDD_IP VSS_IP INP INN IBIAS SEL8 SEL32 OUT VREF tickbridge
@@ -6,8 +6,40 @@ xdut VDD_IP VSS_IP INP INN IBIAS SEL8 SEL32 OUT VREF tickbridge
 .param sel8=0 sel32=0 tsel1=40u sel8_1=0 sel32_1=1 tsel2=65u sel8_2=1 sel32_2=1 tsel3=90u sel8_3=1 sel32_3=0
 
 .control
-save v(out) v(vref) v(vdd) v(sel8) v(sel32)
+save v(out) v(vref) v(vdd) v(sel8) v(sel32) v(inp) v(inn)
 tran 10n 115u
 write modes.raw v(out) v(vref) v(vdd) v(sel8) v(sel32)
+
+* gain at each code (SEL8 first), from inputs 5 mV either side of the bridge imbalance
+alterparam powerup=0
+alterparam sel8=0
+alterparam sel32=0
+reset
+dc vsig -5m 5m 10m
+let gain_code00 = (v(out)[1] - v(vref)[1] - v(out)[0] + v(vref)[0]) / (v(inp)[1] - v(inn)[1] - v(inp)[0] + v(inn)[0])
+let gain_error_code00_pct = abs(gain_code00/8 - 1)*100
+print gain_code00 gain_error_code00_pct
+
+alterparam sel32=1
+reset
+dc vsig -5m 5m 10m
+let gain_code01 = (v(out)[1] - v(vref)[1] - v(out)[0] + v(vref)[0]) / (v(inp)[1] - v(inn)[1] - v(inp)[0] + v(inn)[0])
+let gain_error_code01_pct = abs(gain_code01/32 - 1)*100
+print gain_code01 gain_error_code01_pct
+
+alterparam sel8=1
+alterparam sel32=0
+reset
+dc vsig -5m 5m 10m
+let gain_code10 = (v(out)[1] - v(vref)[1] - v(out)[0] + v(vref)[0]) / (v(inp)[1] - v(inn)[1] - v(inp)[0] + v(inn)[0])
+let gain_error_code10_pct = abs(gain_code10/8 - 1)*100
+print gain_code10 gain_error_code10_pct
+
+alterparam sel32=1
+reset
+dc vsig -5m 5m 10m
+let gain_code11 = (v(out)[1] - v(vref)[1] - v(out)[0] + v(vref)[0]) / (v(inp)[1] - v(inn)[1] - v(inp)[0] + v(inn)[0])
+let gain_error_code11_pct = abs(gain_code11/32 - 1)*100
+print gain_code11 gain_error_code11_pct
 .endc
 .end

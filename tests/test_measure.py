@@ -243,6 +243,57 @@ def test_slew_rate_of_exponential_edge():
     assert measure.slew_rate(t, 1.8 - rising) == pytest.approx(-expected, rel=1e-4)
 
 
+def test_slew_limited_rate_of_ramp_and_settling():
+    t, y = ramp_record(0.2, 1.6, 2e-6, 6e-6)
+    rate, spread = measure.slew_limited_rate(t, y)
+    assert rate == pytest.approx(0.35e6, rel=1e-9)
+    assert spread < 1e-9
+    rate, _ = measure.slew_limited_rate(*ramp_record(1.6, 0.9, 2e-6, 4e-6))
+    assert rate == pytest.approx(-0.35e6, rel=1e-9)
+
+    # slewing at 0.7 V/us into a linear tail in the last 20 %
+    t = np.linspace(0, 10e-6, 10001)
+    tau = 0.4e-6
+    corner = 1.12 / 0.7e6
+    slewing = np.where(t < corner, 0.7e6 * t, 1.12 + 0.28 * (1 - np.exp(-(t - corner) / tau)))
+    rate, _ = measure.slew_limited_rate(t, 0.3 + slewing)
+    assert rate == pytest.approx(0.7e6, rel=0.01)
+    rate, _ = measure.slew_limited_rate(t, 1.5 - slewing)
+    assert rate == pytest.approx(-0.7e6, rel=0.01)
+
+    exponential = 0.3 + 1.2 * (1 - np.exp(-t / 1e-6))
+    with pytest.raises(MeasureError, match="not slew-limited"):
+        measure.slew_limited_rate(t, exponential)
+    with pytest.raises(MeasureError):
+        measure.slew_limited_rate(t, np.full_like(t, 0.9))
+
+
+def test_endpoint_nonlinearity_of_parabola():
+    # y = g x + q x^2 bows from its chord by -q (x2 - x1)^2 / 4 at the middle
+    x = np.linspace(-0.02, 0.02, 4001)
+    gain = 32.0
+
+    def expected(bow):
+        ends = []
+        for level in (-0.5, 0.5):
+            roots = np.roots([bow, gain, -level])
+            ends.append(roots[np.argmin(np.abs(roots))])
+        return -bow * (ends[1] - ends[0]) ** 2 / 4
+
+    for bow in (40.0, 80.0, -40.0):
+        result = measure.endpoint_nonlinearity(x, gain * x + bow * x ** 2, -0.5, 0.5)
+        assert result == pytest.approx(expected(bow), rel=1e-3)
+    assert expected(40.0) < 0
+    assert measure.endpoint_nonlinearity(x, 10 + gain * x, 9.5, 10.5) == pytest.approx(0.0, abs=1e-12)
+
+    with pytest.raises(MeasureError):
+        measure.endpoint_nonlinearity(x, -gain * x, -0.5, 0.5)
+    with pytest.raises(MeasureError):
+        measure.endpoint_nonlinearity(x, gain * x, -0.5, 0.9)
+    with pytest.raises(MeasureError):
+        measure.endpoint_nonlinearity(x[::-1], gain * x[::-1], -0.5, 0.5)
+
+
 def test_settling_time_of_first_order_step():
     tau = 1e-6
     t = np.linspace(0, 20e-6, 4001)
@@ -436,3 +487,105 @@ def test_figures_table():
     # right-aligned cells end under their corner
     assert lines[1].index("1.235e+05") + 9 == lines[0].index("ss_cold") + len("ss_cold")
     assert len(lines[4]) == len(lines[0])
+
+
+# adc samples
+
+ADC_RATE = 200 / 21 * 1e6
+
+
+def square_wave(times, amplitude, frequency, highest):
+    harmonics = range(1, highest + 1, 2)
+    return sum(4 / np.pi * amplitude / k * np.sin(2 * np.pi * k * frequency * times) for k in harmonics)
+
+
+def test_alias_frequency():
+    assert measure.alias_frequency(1e6, 16e6 / 17) == pytest.approx(1e6 / 17, rel=1e-12)
+    assert measure.alias_frequency(1e6, 16e6 / 15) == pytest.approx(1e6 / 15, rel=1e-12)
+    assert measure.alias_frequency(7e6, ADC_RATE) == pytest.approx(53 * ADC_RATE / 200, rel=1e-12)
+    assert measure.alias_frequency(1e6, ADC_RATE) == pytest.approx(1e6, rel=1e-12)
+    with pytest.raises(MeasureError):
+        measure.alias_frequency(1e6, 0.0)
+
+
+def test_sine_fit_of_aliased_tone():
+    # 1 MHz sampled at 16/17 MHz: 16 samples a period of the 58.8 kHz alias
+    rate = 16e6 / 17
+    times = 3e-6 + np.arange(32) / rate
+    tone = 2e-3 * np.cos(2 * np.pi * 1e6 * times + 0.4)
+    harmonics = 1e-3 * np.cos(2 * np.pi * 3e6 * times) + 0.5e-3 * np.sin(2 * np.pi * 7e6 * times)
+    offset, phasor = measure.sine_fit(times, 0.25 + tone + harmonics, 1e6)
+    assert offset == pytest.approx(0.25, abs=1e-12)
+    assert abs(phasor) == pytest.approx(2e-3, rel=1e-9)
+    assert np.angle(phasor) == pytest.approx(0.4, abs=1e-9)
+
+    # twice the tone, and the tone inverted
+    _, doubled = measure.sine_fit(times, 2 * tone, 1e6)
+    assert doubled == pytest.approx(2 * phasor, rel=1e-9)
+    offset, inverted = measure.sine_fit(times, -0.25 - tone, 1e6)
+    assert offset == pytest.approx(-0.25, abs=1e-12)
+    assert inverted == pytest.approx(-phasor, rel=1e-9)
+
+
+def test_sine_fit_of_square_wave_at_main_bench_rate():
+    # harmonics up to 197 land on other bins than the fundamental
+    times = 4e-6 + np.arange(200) / ADC_RATE
+    samples = 0.1 + square_wave(times, 5e-3, 1e6, 197)
+    offset, phasor = measure.sine_fit(times, samples, 1e6)
+    assert offset == pytest.approx(0.1, abs=1e-12)
+    assert phasor == pytest.approx(-4 / np.pi * 5e-3 * 1j, rel=1e-9)
+
+    # 199 is the first harmonic on the fundamental's bin
+    _, folded = measure.sine_fit(times, square_wave(times, 5e-3, 1e6, 199), 1e6)
+    assert abs(abs(folded) - abs(phasor)) == pytest.approx(4 / np.pi * 5e-3 / 199, rel=1e-6)
+
+
+def test_sine_fit_rejects_bad_records():
+    times = np.arange(200) / ADC_RATE
+    samples = 1e-3 * np.cos(2 * np.pi * 1e6 * times)
+    with pytest.raises(MeasureError, match="whole number"):
+        measure.sine_fit(times[:100], samples[:100], 1e6)
+    with pytest.raises(MeasureError, match="whole number"):
+        longer = np.arange(201) / ADC_RATE
+        measure.sine_fit(longer, np.cos(2 * np.pi * 1e6 * longer), 1e6)
+    with pytest.raises(MeasureError, match="whole number"):
+        rate = 16e6 / 17
+        measure.sine_fit(np.arange(8) / rate, np.zeros(8), 1e6)
+    with pytest.raises(MeasureError, match="too few"):
+        measure.sine_fit(times[:3], samples[:3], 1e6)
+    with pytest.raises(MeasureError):
+        measure.sine_fit(times, np.where(times > 5e-6, np.nan, samples), 1e6)
+    with pytest.raises(MeasureError, match="evenly"):
+        measure.sine_fit(times + 2e-9 * (np.arange(200) % 2), samples, 1e6)
+    with pytest.raises(MeasureError, match="resolved"):
+        measure.sine_fit(np.arange(20) * 1e-6, np.zeros(20), 1e6)
+    with pytest.raises(MeasureError):
+        measure.sine_fit(times, samples[:-1], 1e6)
+
+
+def test_fourier_phasor_and_average_on_uneven_grid():
+    t = np.sort(np.concatenate((np.linspace(0, 30e-6, 20001), np.linspace(1e-6, 29e-6, 777))))
+    y = 1.8 + square_wave(t, 5e-3, 1e6, 9)
+    phasor = measure.fourier_phasor(t, y, 1e6, 2.5e-6, 21)
+    assert phasor == pytest.approx(-4 / np.pi * 5e-3 * 1j, rel=1e-4)
+    third = measure.fourier_phasor(t, y, 3e6, 2.5e-6, 63)
+    assert abs(third) == pytest.approx(4 / np.pi * 5e-3 / 3, rel=1e-3)
+    assert measure.fourier_phasor(t, -2 * y, 1e6, 2.5e-6, 21) == pytest.approx(-2 * phasor, rel=1e-9)
+    assert measure.time_average(t, y, 2.5e-6, 23.5e-6) == pytest.approx(1.8, abs=1e-7)
+    assert measure.time_average(t, 2 * t, 0.0, 10e-6) == pytest.approx(10e-6, rel=1e-9)
+
+    with pytest.raises(MeasureError):
+        measure.fourier_phasor(t, y, 1e6, 10e-6, 21)
+    with pytest.raises(MeasureError):
+        measure.fourier_phasor(t, y, 1e6, 2.5e-6, 2.5)
+    with pytest.raises(MeasureError):
+        measure.time_average(t, y, 25e-6, 35e-6)
+
+
+def test_clock_edges():
+    t = np.linspace(0, 1e-6, 100001)
+    clock = 1.8 * (np.floor(t / 105e-9 + 0.5) % 2)
+    falling = measure.clock_edges(t, clock, 0.9, falling=True)
+    rising = measure.clock_edges(t, clock, 0.9, falling=False)
+    assert falling[:3] == pytest.approx([157.5e-9, 367.5e-9, 577.5e-9], abs=1e-11)
+    assert rising[:3] == pytest.approx([52.5e-9, 262.5e-9, 472.5e-9], abs=1e-11)

@@ -187,6 +187,139 @@ def slew_rate(t, y, levels=None):
     return float((second - first) / (t_second - t_first))
 
 
+def slew_limited_rate(t, y, span=(0.3, 0.7), flatness=0.25):
+    """Slew rate of one edge, checked to be flat over the middle of the edge.
+
+    The record holds one edge from a settled start (y[0]) to a settled end
+    (y[-1]), overshoot allowed. span gives the part of the step to read, as
+    fractions, and the slope is taken over each half of it between first
+    crossings. A slewing amplifier moves at one rate, so the halves must
+    agree within flatness, a fraction of their mean. A linear settling is at
+    least 1.5 times slower in the second half and raises MeasureError.
+    Returns the slope over the whole span and the spread of the halves,
+    |first - second| / mean.
+    """
+    t, y = _waveform(t, y)
+    step = y[-1] - y[0]
+    if step == 0:
+        raise MeasureError("no edge: the record starts and ends at one level")
+    if not 0 < span[0] < span[1] < 1:
+        raise MeasureError(f"span {span} must rise within 0 to 1")
+    low, middle, high = y[0] + step * np.array([span[0], sum(span) / 2, span[1]])
+    first, second = slew_rate(t, y, (low, middle)), slew_rate(t, y, (middle, high))
+    spread = float(abs(first - second) / abs(first + second) * 2)
+    if spread > flatness:
+        raise MeasureError(f"not slew-limited: {first:.4g} and {second:.4g} V/s over the two halves "
+                           f"of {span[0]:.0%} to {span[1]:.0%} differ by {spread:.0%}")
+    return slew_rate(t, y, (low, high)), spread
+
+
+def alias_frequency(frequency, rate):
+    """Frequency at which a tone appears after sampling at rate, folded into 0 .. rate/2."""
+    if not (np.isfinite(frequency) and np.isfinite(rate)) or frequency < 0 or rate <= 0:
+        raise MeasureError(f"no alias of {frequency} Hz at {rate} Hz")
+    remainder = float(np.fmod(frequency, rate))
+    return min(remainder, rate - remainder)
+
+
+def sine_fit(times, values, frequency):
+    """Least-squares fit of uniform samples to offset + Re(phasor exp(j 2 pi f t)).
+
+    frequency is the tone before sampling. The samples must be evenly spaced
+    and hold a whole number of periods of the tone's alias, so the offset is
+    their mean over whole periods and tones on other bins drop out. An alias
+    at zero or at half the rate can't be resolved and raises. Returns the
+    offset and the complex phasor, whose magnitude is the tone's amplitude.
+    """
+    times, values = _waveform(times, values)
+    if len(times) < 4:
+        raise MeasureError(f"{len(times)} samples are too few for a sine fit")
+    steps = np.diff(times)
+    period = float(np.mean(steps))
+    if period <= 0 or np.ptp(steps) > 1e-3 * period:
+        raise MeasureError("samples are not evenly spaced")
+    rate = 1 / period
+    alias = alias_frequency(frequency, rate)
+    if alias < 1e-6 * rate or abs(alias - rate / 2) < 1e-6 * rate:
+        raise MeasureError(f"{frequency} Hz aliases to {alias} Hz at {rate} Hz and can't be resolved")
+    periods = len(times) * alias / rate
+    if periods < 1 - 1e-3 or abs(periods - round(periods)) > 1e-3:
+        raise MeasureError(f"the record holds {periods:.4f} periods of the {alias} Hz alias, "
+                           "not a whole number")
+
+    omega = 2 * np.pi * frequency
+    basis = np.column_stack((np.ones_like(times), np.cos(omega * times), np.sin(omega * times)))
+    (offset, cosine, sine), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(offset), complex(cosine, -sine)
+
+
+def fourier_phasor(t, y, frequency, start, periods):
+    """Phasor of the component of y at frequency, over whole periods from start.
+
+    y is taken as linear between its points, and the result A satisfies
+    y = Re(A exp(j 2 pi f t)) for a pure tone.
+    """
+    t, y = _waveform(t, y)
+    if frequency <= 0 or int(periods) != periods or periods < 1:
+        raise MeasureError("the frequency must be positive and the periods a whole number")
+    stop = start + periods / frequency
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"{start} to {stop} s lies outside the record {t[0]} to {t[-1]} s")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    points = np.concatenate((np.interp([start], t, y), y[inside], np.interp([stop], t, y)))
+    weighted = points * np.exp(-2j * np.pi * frequency * times)
+    area = np.sum(0.5 * (weighted[1:] + weighted[:-1]) * np.diff(times))
+    return complex(2 * area * frequency / periods)
+
+
+def time_average(t, y, start, stop):
+    """Mean of y over start..stop, weighted by time, with y linear between its points."""
+    t, y = _waveform(t, y)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"{start} to {stop} s is empty or outside the record {t[0]} to {t[-1]} s")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    points = np.concatenate((np.interp([start], t, y), y[inside], np.interp([stop], t, y)))
+    return float(np.sum(0.5 * (points[1:] + points[:-1]) * np.diff(times)) / (stop - start))
+
+
+def clock_edges(t, clock, level, falling=True):
+    """Interpolated times at which clock crosses level, falling or rising."""
+    t, clock = _waveform(t, clock)
+    offset = clock - level
+    if falling:
+        offset = -offset
+    found = np.flatnonzero((offset[:-1] < 0) & (offset[1:] >= 0))
+    fraction = offset[found] / (offset[found] - offset[found + 1])
+    return t[found] + fraction * (t[found + 1] - t[found])
+
+
+def endpoint_nonlinearity(x, y, low, high):
+    """Largest deviation of y from the line through its ends at y = low and y = high.
+
+    x is the swept input, y the output, rising with x between the two ends.
+    The ends are interpolated, and so is the curve between sweep points. The
+    deviation of the largest magnitude is returned with its sign, as a
+    fraction of high - low.
+    """
+    x, y = _waveform(x, y)
+    if not low < high:
+        raise MeasureError("low must lie below high")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("the sweep must rise")
+    start, _ = _first_crossing(x, y, low, 1, 0)
+    stop, _ = _first_crossing(x, y, high, 1, 0)
+    inside = (x > start) & (x < stop)
+    if inside.sum() < 3:
+        raise MeasureError("fewer than three sweep points between the ends")
+    if np.any(np.diff(y[inside]) <= 0):
+        raise MeasureError("the output does not rise between the ends")
+    line = low + (x[inside] - start) * (high - low) / (stop - start)
+    deviation = y[inside] - line
+    return float(deviation[np.argmax(np.abs(deviation))] / (high - low))
+
+
 def overshoot(t, y, initial, final):
     """Peak excursion beyond final, as a fraction of the step final - initial.
 

@@ -86,6 +86,9 @@ def gain():
     show("swing_low_v", out[low])
     show("swing_high_v", out[high])
 
+    # deviation from the line through the ends of OUT - VREF = -0.5 and +0.5 V, over the 1 V span
+    show("nonlinearity_endpoint_pct", measure.endpoint_nonlinearity(differential, out, -STEP, STEP) * 100, 4)
+
 
 LOOPS = {
     "in1": (("v(d1)", "v(o1)", "i(vb1)"), 1),
@@ -129,6 +132,16 @@ def loop():
         show(f"loop_1k_{label}_db", measure.db(value), 4)
 
 
+def diffamp_loop():
+    runs = [load("diffamp_loop_v.raw"), load("diffamp_loop_i.raw")]
+    vectors = [run[probe] for run in runs for probe in ("v(out)", "v(sense)", "i(vb)")]
+    loop = measure.tian_loop_gain(*vectors)
+    margin, unity = measure.phase_margin(runs[0].scale, loop)
+    show("pm_deg", margin, 4)
+    show("ugf_mhz", unity / 1e6, 4)
+    show("loop_1k_db", measure.db(loop[0]), 4)
+
+
 def window(time, values, start, stop):
     inside = (time >= start) & (time <= stop)
     if inside.sum() < 3:
@@ -146,7 +159,6 @@ def step():
     after = time >= edge
     show("settle_us", measure.settling_time(time, out, edge, final, BAND) * 1e6, 4)
     show("overshoot_pct", measure.overshoot(time[after], out[after], initial, final) * 100, 4)
-    show("slew_v_per_us", measure.slew_rate(time[after], out[after]) / 1e6, 4)
 
     common = load("step_cm.raw")
     time, out = common.scale, common["v(out)"] - common["v(vref)"]
@@ -158,22 +170,70 @@ def step():
     show("cm_settle_us", measure.settling_time(time, out, edge, final, BAND) * 1e6 if moved.any() else 0.0, 4)
 
 
+# op-amp, node, time of its rising edge (each falls 3 us later), part of the step read.
+# the input edge reaches O1 and O2 through the pair's gate capacitance and the feed-forward
+# capacitor, about 40 % of the step at once, so their slope is read above that. the sense
+# steps take 20 ns to pass, and VREF keeps its rate only to about 60 % of its 0.4 V step.
+SLEW_EDGES = (("in1", "v(o1)", 1e-6, (0.5, 0.9)), ("in2", "v(o2)", 1e-6, (0.5, 0.9)),
+              ("diff", "v(out)", 7e-6, (0.4, 0.7)), ("vref", "v(vref)", 13e-6, (0.3, 0.6)))
+
+
+def slew():
+    run = load("slew.raw")
+    spreads = []
+    for name, node, rise, span in SLEW_EDGES:
+        for edge, start in (("rise", rise), ("fall", rise + 3e-6)):
+            inside = (run.scale >= start - 0.1e-6) & (run.scale <= start + 2.9e-6)
+            rate, spread = measure.slew_limited_rate(run.scale[inside], run[node][inside], span)
+            show(f"slew_{name}_{edge}_v_per_us", abs(rate) / 1e6, 4)
+            spreads.append(spread)
+    show("slew_spread_max_pct", max(spreads) * 100, 3)
+
+
+RIPPLE = 1e6
+ADC_SAMPLES = 200
+
+
+def adc_record(plot):
+    """ADC samples of OUT - VREF, each read mid-hold, with its sampling instant."""
+    clock = plot["v(ck)"]
+    level = (clock.max() + clock.min()) / 2
+    opening = measure.clock_edges(plot.scale, clock, level, falling=True)
+    closing = measure.clock_edges(plot.scale, clock, level, falling=False)
+    closing = closing[closing > opening[0]]
+    count = min(len(opening), len(closing))
+    if count < ADC_SAMPLES:
+        raise SystemExit(f"only {count} adc samples, {ADC_SAMPLES} needed")
+    instants = opening[:ADC_SAMPLES]
+    held = np.interp((instants + closing[:ADC_SAMPLES]) / 2, plot.scale, plot["v(adco)"] - plot["v(adcr)"])
+    return instants, held
+
+
 def main_function():
-    # adc clock: hold from 1 us for 1 us in every 2 us; sample mid-hold from the third period on
-    samples, inputs = [], []
+    fits, inputs, ripples, ripple_inputs = [], [], [], []
     for name in ("main_low.raw", "main_high.raw"):
         run = load(name)
-        held = run["v(adco)"] - run["v(adcr)"]
-        times = np.arange(5.5e-6, run.scale[-1], 2e-6)
-        values = np.interp(times, run.scale, held)
-        if len(values) < 6:
-            raise SystemExit(f"{name}: only {len(values)} adc samples")
-        samples.append(values)
-        inputs.append(window(run.scale, run["v(inp)"] - run["v(inn)"], 4e-6, run.scale[-1]))
-    gain = (np.mean(samples[1]) - np.mean(samples[0])) / (inputs[1] - inputs[0])
+        instants, held = adc_record(run)
+        start = instants[0]
+        periods = int(round(len(instants) * np.mean(np.diff(instants)) * RIPPLE))
+        stop = start + periods / RIPPLE
+        differential = run["v(inp)"] - run["v(inn)"]
+        fits.append(measure.sine_fit(instants, held, RIPPLE))
+        inputs.append(measure.time_average(run.scale, differential, start, stop))
+        ripples.append(measure.fourier_phasor(run.scale, run["v(vdd)"], RIPPLE, start, periods))
+        ripple_inputs.append(measure.fourier_phasor(run.scale, differential, RIPPLE, start, periods))
+
+    # the sample means are taken over whole alias periods, so the ripple drops out of the gain
+    gain = (fits[1][0] - fits[0][0]) / (inputs[1] - inputs[0])
     show("gain_adc", gain)
     show("gain_error_pct", abs(gain / GAIN - 1) * 100, 4)
-    show("sample_spread_mv", max(float(np.ptp(values)) for values in samples) * 1e3, 4)
+
+    # each imbalance also turns imb times the ripple into input signal, with opposite signs in
+    # the two runs, so the mean of their phasors is the supply path alone
+    ripple = abs(ripples[0] + ripples[1]) / 2
+    show("ripple_1m_mv", ripple * 1e3, 4)
+    show("supply_gain_1m_db", measure.db((fits[0][1] + fits[1][1]) / 2) - measure.db(ripple), 4)
+    show("gain_1m_adc", abs((fits[1][1] - fits[0][1]) / (ripple_inputs[1] - ripple_inputs[0])), 4)
 
 
 def modes():
@@ -188,6 +248,8 @@ def modes():
         if np.ptp(out[tail]) > BAND:
             print(f"{name}: OUT still moves by {np.ptp(out[tail]) * 1e3:.2f} mV at the end of its phase")
             recovery = (stop - start) * 1e6
+        elif np.all(np.abs(out[inside] - final) <= BAND):
+            recovery = 0.0
         else:
             recovery = measure.settling_time(time[inside], out[inside], start, final, BAND) * 1e6
         show(f"recover_{name}_us", recovery, 4)
@@ -196,7 +258,8 @@ def modes():
     show("recover_us", max(recoveries), 4)
 
 
-BENCHES = {"psr": psr, "gain": gain, "loop": loop, "step": step, "main": main_function, "modes": modes}
+BENCHES = {"psr": psr, "gain": gain, "loop": loop, "step": step, "main": main_function, "modes": modes,
+           "diffamp_loop": diffamp_loop, "slew": slew}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

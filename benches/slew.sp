@@ -1,0 +1,27 @@
+Tick-Bridge slew rate of each op-amp on a large step in the whole circuit
+.include ../spice/tickbridge.spice
+.include fixture.spice
+
+* the top level, wired as in tickbridge, with a step source in series with each sense pin.
+* the sense side is light, so it takes the step and the op-amp has to slew its own output.
+.param stepdiff=1 stepvref=0.4 tsense=20n
+xbias VDD_IP VSS_IP IBIAS VBN_IN IB_DIFF IB_VREF bias
+xin1 VDD_IP VSS_IP INP FB1 O1 VBN_IN opamp_n
+xin2 VDD_IP VSS_IP INN FB2 O2 VBN_IN opamp_n
+xgain VDD_IP VSS_IP O1 O2 FB1 FB2 SEL8 SEL32 gainnet
+xvref VDD_IP VSS_IP IB_VREF VREF SVREF vref
+Vsvref VREF SVREF pulse(0 {stepvref} 13u {tsense} {tsense} 3u 1)
+xdiff VDD_IP VSS_IP O1 O2 VREF OUT SOUT IB_DIFF diffamp
+Vsout OUT SOUT pulse({-stepdiff/2} {stepdiff/2} 7u {tsense} {tsense} 3u 1)
+
+* in1 and in2: input common mode up 0.4 V at 1 us and back at 4 us
+* diffamp: OUT up at 7 us and back at 10 us, VREF buffer: up at 13 us and back at 16 us
+* adc switches in hold, as in the settling bench
+.param ck0=0 vcm=0.4 tcm=1u tcmw=3u
+
+.control
+save v(o1) v(o2) v(out) v(vref)
+tran 2n 19u
+write slew.raw v(o1) v(o2) v(out) v(vref)
+.endc
+.end
