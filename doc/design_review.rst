@@ -71,7 +71,9 @@ the fix taken and the run that covers it. Figures are from the schematic, from `
      - Claim that kind models can't simulate the extracted core.
      - not a fault
      - None.
-     - To be checked once the core is drawn (listed in signoff/pending).
+     - Checked with the core drawn: in the signoff run of commit a3b3f49 the front end's
+       netlists take diffamp from its extraction and opamp_p, which vref also uses, from the
+       schematic, and signoff's note lists every block but diffamp as simulated from SPICE.
    * - R9
      - The VREF pin feeds the ADC, but no VREF load was specified or simulated. A large external
        decoupling capacitor would put the buffer's output pole near its GBW.
@@ -85,7 +87,7 @@ the fix taken and the run that covers it. Figures are from the schematic, from `
      - documentation only
      - The pin table gives the gain of code 11 as 22 to 29, set by the gate resistance. No code
        opens the loop.
-     - modes at code 11: OUT of 71 to 106 mV for an input near 3.6 mV.
+     - modes at code 11: OUT of 71 to 106 mV for an input near 3.6 mV. Superseded by F2.
    * - R11
      - The pfet_01v8_lvt mirror of opamp_n has a threshold mismatch coefficient of
        10.9 mV um, so the in1 and in2 mismatch path reaches -43.4 dB at 1 MHz in the worst of
@@ -110,3 +112,91 @@ the fix taken and the run that covers it. Figures are from the schematic, from `
      - nfet_01v8_lvt cascodes on the pair and a pfet_01v8_lvt cascode on the output side of the
        mirror. The tail stays uncascoded.
      - gain at four corners: 0.80 % worst (ff_hot).
+
+Review of the first circuit
+---------------------------
+
+The first circuit was then read as netlists and decks, and its benches were run at the four
+corners and over mismatch at every corner. Figures in this table come from ``signoff run
+signoff/tickbridge.toml`` at commit a3b3f49, which simulates the front end with the extracted
+difference amplifier and every other block from its schematic, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - The main bench clocked the ADC at 500 kHz against 1 MHz ripple, so every sample saw one
+       phase of the ripple and the gain from two imbalances cancelled it. Its sample spread read
+       0.006 mV with 10 mVpp on VDD.
+     - main was blind to the main figure
+     - The ADC is clocked at 200/21 MHz (105 ns period, 50 ns hold), so 200 samples span exactly
+       21 ripple periods at 200 phases. The ripple's harmonics 3 to 197 fall on other bins. A
+       least-squares sine at 1 MHz is fitted to the held samples of OUT - VREF and divided by
+       the 1 MHz Fourier component of VDD over the same periods. The gain error comes from
+       sample means over whole periods.
+     - main prints supply_gain_1m_db, a project row at -30 dB at every corner: -39.9 dB worst
+       (ff_hot). At ss_cold it reads -45.7 dB, because the switch's own hold step carries a
+       1 MHz part that partly cancels the IP's (OUT - VREF just before each sampling instant
+       fits to -41.3 dB, in a run of the main deck on commit c2a888d).
+   * - F2
+     - Select code 11 closed both gate pairs and gave a gain of 22 to 29, set by the gate
+       resistance.
+     - undefined gain in a legal state
+     - SEL32 takes priority in the decode. The gain-32 gates close on SEL32 high and the gain-8
+       gates on SEL32 low, so 00 and 10 give 8 and 01 and 11 give 32, and SEL8 is not decoded.
+     - modes prints the gain error at each code, project rows at 2 % at every corner: 0.82 %
+       worst (codes 01 and 11, ff_hot). mode_recovery 6.4 us worst.
+   * - F3
+     - With mismatch at every corner the gain error reached 1.74 % at ff_hot against 2 %. Two
+       1.25 kOhm segments of 2.85 x 9.7 um set the gain-32 ratio, with 0.45 % sigma.
+     - margin of 0.26 % on gain_error_mismatch
+     - Every string segment is one 5.73 x 21.3 um unit, 4.4 times the area. The kit's mismatch
+       terms give 0.31 % a segment and 0.22 % for the middle pair, written beside the string.
+     - gain_error_mismatch, 40 samples: 1.33 % worst (ff_hot sample 1). The spread of gain32 is
+       0.27 % sigma at each corner, the string's 0.22 % with the difference amplifier's
+       resistors.
+   * - F4
+     - slew_v_per_us was the largest slope of a linear 0.5 V settling. No op-amp slews in that
+       step.
+     - figure named for what it is not
+     - The figure is dropped from step. A slew bench steps each op-amp in the whole circuit far
+       enough to slew it (0.4 V of input common mode for in1 and in2, 1 V and 0.4 V in series
+       with the sense pins of the difference amplifier and the VREF buffer). The slope must be
+       flat across the edge, or the measurement fails.
+     - slew, ``signoff sim signoff/tickbridge.toml slew --samples 0`` at commit a3b3f49, four
+       corners: in1 and in2 2.8 to 4.0 V/us, diffamp 9.7 to 14.7 V/us, VREF buffer 4.6 to
+       12.2 V/us.
+   * - F5
+     - The gain bench gave 31.86 at tt (0.45 %) and the main bench 31.94 (0.19 %), with or
+       without the aggressor.
+     - two figures of one gain disagreed unexplained
+     - None needed in the IP. The ADC switch's hold step depends on the signal: -0.83 mV at
+       OUT - VREF of -0.23 V and +0.36 mV at +0.23 V, which adds 0.26 % to the gain in the held
+       samples. OUT - VREF just before each sampling instant gives 31.860, as the gain bench
+       does (runs of the main deck with no ripple at tt on commit c2a888d). The gain bench now
+       prints the gain nonlinearity.
+     - gain prints nonlinearity_endpoint_pct, the largest deviation from the line through
+       OUT - VREF of -0.5 and +0.5 V in % of 1 V: 0.010 % at tt, 0.041 % worst (ff_hot),
+       0.046 % worst over mismatch.
+   * - F6
+     - opamp_p used m= on the kit's transistors for its mirror units, and copies made with m
+       share one mismatch draw.
+     - mismatch of the tail, diode and second-stage source not sampled
+     - Every mirror unit is a repeated instance.
+     - psr and offset mismatch samples: supply_gain_1m_mismatch -35.9 dB worst (ff_hot
+       sample 7), offset 2.9 mV at 3 sigma (tt, 20 samples).
+   * - F7
+     - The drawn difference amplifier costs about 1 dB of supply gain at 1 MHz against its
+       schematic, and the stretch row supply_gain_1m_stretch (-40 dB) is missed at ff_hot.
+     - stretch row only
+     - None yet. The binding row keeps 9.4 dB of margin. The parasitics of the two op-amp
+       inputs to TAIL are balanced (about 14 fF each) in the extraction.
+     - psr at ff_hot: -39.4 dB with the extracted core, -40.4 dB from ``signoff sim
+       signoff/tickbridge.toml psr --corner ff_hot --samples 0 --schematic`` at commit a3b3f49.
+       Listed in signoff/pending.

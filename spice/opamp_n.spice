@@ -31,18 +31,19 @@ XC4 stage1 pcascode load4 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23
 * cascode bias
 * one unit, 5 uA
 XB1 pcascode VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* strong inversion, sets about 0.2 V across XM4
-XB2 pcascode pcascode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* strong inversion, sets about 0.2 V across XM4 and leaves XC4 its vdsat at fs, 1.98 V, 85 C
+XB2 pcascode pcascode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * half of XB2, 2.5 uA
-XB3 ncascode pcascode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XB3 ncascode pcascode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * the nmos cascode bias is a diode on the tail node, so it follows the input common mode.
 * its 2.5 uA returns through the tail and leaves 8.75 uA in each side of the pair.
 * long, about 0.2 V above the cascode gate-source voltage
 XB4 ncascode ncascode tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * second stage
-* moderate inversion, gate-source voltage above the load and cascode drops at ff_hot
-XM5 OUT stage1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* moderate inversion, gate-source voltage above the load and cascode drops at ff_hot and fs.
+* narrower loses common-mode phase margin at ff_hot.
+XM5 OUT stage1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * sink, six units of 5 uA
 XS1 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XS2 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
