@@ -200,3 +200,19 @@ difference amplifier and every other block from its schematic, unless a row name
      - psr at ff_hot: -39.4 dB with the extracted core, -40.4 dB from ``signoff sim
        signoff/tickbridge.toml psr --corner ff_hot --samples 0 --schematic`` at commit a3b3f49.
        Listed in signoff/pending.
+   * - F8
+     - At the crossing fs, 1.98 V, 85 C the output cascode XC4 of opamp_n left saturation
+       (-8.2 mV of Vds - Vdsat), and the gain error there reached 1.33 %.
+     - margin on gain_error at a crossing
+     - XM5 narrowed to w=40 and the cascode bias diode XB2 widened to w=8 (XB3 to w=4). The
+       crossing is kept as a corner of the project's own (fs_1v98_hot), with a row ``headroom``
+       at 50 mV on every corner.
+     - ``make crossings`` at commit 793c3d0: 65.2 mV and 0.86 % at fs_1v98_hot. The variants
+       tried are in the failure note on the input amplifier output cascode.
+   * - F9
+     - At the crossing sf, 1.62 V, -40 C the tail of the VREF buffer keeps 38.6 mV of
+       Vds - Vdsat against 50 mV, because the kit's sf corner puts the pfet_01v8_lvt threshold
+       near 0.75 V there.
+     - headroom rule at a crossing; the buffer works (88.7 deg, -42.1 dB at 1 MHz)
+     - None yet. Two trials (half the bias, a pair twice as wide) cost phase margin at ff_hot.
+     - ``make crossings`` at commit 793c3d0. Listed in signoff/pending.

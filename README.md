@@ -11,7 +11,7 @@ arrives as input common mode, since the bridge hangs from the same supply.
  VDD ─┬─ bridge ─┬─ INP ─▶ in1 (opamp_n) ─── O1 ──┬──────────────┬─▶ diffamp (opamp_p) ─▶ OUT ─▶ ADC
       │          │             ▲ FB1              │   gainnet    │        ▲ REF
       │          │             └── gates ◀── taps ┤  64 x 1.25k  │        │
-      │          │             ┌── gates ◀── taps ┤  SEL8 SEL32  │        │
+      │          │             ┌── gates ◀── taps ┤  SEL32       │        │
       │          └─ INN ─▶ in2 (opamp_n) ─── O2 ──┴──────────────┴─▶      │
       │                                                                    │
       └─ 400k ─┬─ 400k ─ VSS, 8 pF ─▶ vref buffer (opamp_p) ─▶ VREF ───────┴─▶ ADC
@@ -24,6 +24,13 @@ op-amp inputs, where no current flows. The difference amplifier and the VREF buf
 PMOS-input op-amp with an NMOS second stage, so their Miller capacitors couple to ground and not
 to VDD. Every current derives from IBIAS.
 
+The difference amplifier (diffamp, with its op-amp, Miller network and eight gain and four shunt
+segments) is drawn by layout/diffamp.py, and every bench of the front end simulates its
+extraction. The other blocks are simulated from their schematics, with junction areas and
+estimated wire loads.
+
+![diffamp layout](doc/diffamp_layout.png)
+
 ## Pins
 
 | pin | direction | description |
@@ -31,69 +38,104 @@ to VDD. Every current derives from IBIAS.
 | VDD, VSS | supply | 1.62 to 1.98 V, -40 to 85 C |
 | INP, INN | input | bridge outputs near VDD/2, 500 Ohm source each |
 | IBIAS | input | 10 uA sunk by the IP from the SoC reference |
-| SEL8, SEL32 | input | gain select, 1.8 V CMOS: 01 (SEL32 high) gives 32; 00 and 10 give 8; 11 closes both gate pairs and gives 22 to 29, set by the gate resistance |
+| SEL32 | input | gain select, 1.8 V CMOS: high gives 32, low gives 8 |
+| SEL8 | input | not decoded, since SEL32 takes priority: codes 00 and 10 (SEL8, SEL32) give 8, codes 01 and 11 give 32 |
 | OUT | output | VREF + gain (INP - INN); load at most one sampling switch and 2 pF |
 | VREF | output | VDD/2, filtered, the ADC mid-scale; load at most one sampling switch and 2 pF, with no external decoupling |
 
 ## Results
 
-All figures below come from the schematic (transistors with junction areas and estimated wire
-loads, no layout yet), run by `make bench` at commit 813d561. Mismatch figures come from
-`signoff sim signoff/tickbridge.toml psr gain offset --corner tt` at the same commit (10 fixed-seed
-samples, 20 for offset). Corners: tt is tt, 1.8 V, 27 C; ss_cold is ss, 1.62 V, -40 C with
-resistors and capacitors high; ss_hot is ss, 1.62 V, 85 C, high; ff_hot is ff, 1.98 V, 85 C, low.
+Every figure of the front end comes from `signoff run signoff/tickbridge.toml` at commit
+793c3d0, which simulates diffamp from its extracted layout (Magic, capacitance only) and the other
+blocks from their schematics. The phase margin of diffamp alone comes from
+`signoff run signoff/diffamp.toml` at commit a3b3f49, whose diffamp and layout script are the
+same, and the slew rates from
+`signoff sim signoff/tickbridge.toml slew --samples 0` at commit 793c3d0. Mismatch columns give
+the worst of 10 fixed-seed samples at each of the four corners (40 in all). Corners: tt is tt,
+1.8 V, 27 C; ss_cold is ss, 1.62 V, -40 C with resistors and capacitors high; ss_hot is ss,
+1.62 V, 85 C, high; ff_hot is ff, 1.98 V, 85 C, low. "own" marks a row of the project's own.
+The sign-off also holds every row at fs_1v98_hot (fs, 1.98 V, 85 C, typical resistors and
+capacitors), a crossing kept as a corner of the project's own, and the project's row `headroom`
+(50 mV of Vds - Vdsat on every transistor but the select gates) at every corner. Both came after
+the run above. Their figures are in doc/crossings.rst and in `signoff sim signoff/tickbridge.toml
+opcheck main modes noise --samples 0` at five corners on the commit that added them.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_hot | tt mismatch, worst |
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | mismatch, worst |
 |---|---|---|---|---|---|---|
-| supply gain at 1 MHz, dB | -30 | -41.4 | -42.6 | -41.2 | -40.2 | -36.5 |
-| input-referred PSRR at 1 kHz, dB | 70 | 94.9 | 94.0 | 95.6 | 96.7 | 89.0 |
-| gain error at gain 32, % | 2 | 0.45 | 0.39 | 0.43 | 0.80 | 1.39 |
-| input noise 10 Hz to 10 kHz, uVrms | 10 | 4.84 | 4.41 | 5.39 | 5.21 | |
-| phase margin in1 / in2, gain 32, deg | 55 | 114 / 117 | 115 / 117 | 116 / 118 | 110 / 114 | |
-| phase margin in1 / in2, gain 8, deg | 55 | 92 / 94 | 98 / 99 | 96 / 97 | 87 / 89 | |
-| phase margin of diffamp, deg | 55 | 77.7 | 92.8 | 81.2 | 71.5 | |
-| phase margin of the VREF buffer, deg | 55 | 78.4 | 109 | 88.5 | 65.7 | |
-| settling to 0.1 % of 0.5 V, us | 15 | 6.8 | 7.7 | 8.7 | 6.3 | |
-| supply current, uA | 400 (tt) | 272 | 261 | 267 | 281 | |
-| main: gain error from ADC samples, aggressor on, % | 2 | 0.19 | 0.27 | 0.23 | 0.41 | |
-| input offset, mV (stretch) | 10 | | | | | 3.0 (3 sigma) |
-| common-mode loop of in1 and in2, gain 32 / 8, deg | 55 (own) | 73 / 73 | 84 / 83 | 78 / 78 | 64 / 64 | |
-| differential loop of in1 and in2, gain 32 / 8, deg | 55 (own) | 104 / 127 | 115 / 125 | 107 / 129 | 101 / 119 | |
-| recovery after power-up and select changes, us | 15 (own) | 5.1 | 5.6 | 6.4 | 4.8 | |
+| supply gain at 1 MHz, dB | -30 | -40.6 | -41.7 | -40.3 | -39.4 | -35.9 |
+| supply gain at 1 MHz from ADC samples, aggressor on, dB | -30 (own) | -40.9 | -45.7 | -41.5 | -40.0 | |
+| input-referred PSRR at 1 kHz, dB | 70 | 96.0 | 94.8 | 97.6 | 98.8 | 84.5 |
+| gain error at gain 32, % | 2 | 0.51 | 0.43 | 0.49 | 0.74 | 1.30 |
+| gain error at gain 8, % | | 0.30 | 0.26 | 0.27 | 0.37 | 0.64 |
+| gain error from ADC samples, aggressor on, % | 2 | 0.25 | 0.33 | 0.29 | 0.34 | |
+| gain error at select codes 00 / 01, % | 2 (own) | 0.30 / 0.52 | 0.26 / 0.44 | 0.27 / 0.50 | 0.38 / 0.77 | |
+| gain error at select codes 10 / 11, % | 2 (own) | 0.30 / 0.52 | 0.26 / 0.44 | 0.27 / 0.50 | 0.38 / 0.77 | |
+| gain nonlinearity, OUT - VREF of -0.5 to +0.5 V, % of 1 V | | 0.011 | 0.010 | 0.009 | 0.025 | 0.028 |
+| input noise 10 Hz to 10 kHz, uVrms | 10 | 4.84 | 4.41 | 5.40 | 5.21 | |
+| phase margin in1 / in2, gain 32, deg | 55 | 112 / 114 | 113 / 114 | 113 / 115 | 108 / 111 | |
+| phase margin in1 / in2, gain 8, deg | 55 | 90 / 91 | 96 / 96 | 93 / 94 | 84 / 86 | |
+| phase margin of diffamp in the front end, deg | 55 | 76.4 | 90.7 | 79.7 | 70.6 | |
+| phase margin of diffamp alone (pm_diff_drawn), deg | 55 | 76.5 | 90.4 | 79.7 | 70.9 | |
+| phase margin of the VREF buffer, deg | 55 | 78.5 | 109.4 | 88.5 | 65.9 | |
+| common-mode loop of in1 and in2, gain 32 / 8, deg | 55 (own) | 70 / 70 | 80 / 80 | 74 / 74 | 61 / 61 | |
+| differential loop of in1 and in2, gain 32 / 8, deg | 55 (own) | 104 / 125 | 114 / 124 | 107 / 128 | 100 / 118 | |
+| settling to 0.1 % of 0.5 V, us | 15 | 6.9 | 7.8 | 8.8 | 6.4 | |
+| slew rate in1 and in2, rise / fall, V/us | | 3.6 / 3.2 | 3.3 / 2.7 | 3.2 / 2.8 | 4.0 / 3.5 | |
+| slew rate of diffamp, rise / fall, V/us | | 11.3 / 12.9 | 9.7 / 11.2 | 9.9 / 11.2 | 13.2 / 14.8 | |
+| slew rate of the VREF buffer, rise / fall, V/us | | 12.2 / 5.9 | 11.4 / 4.6 | 10.6 / 5.3 | 12.0 / 6.8 | |
+| supply current, uA | 400 (tt) | 272 | | | | |
+| recovery after power-up and select changes, us | 15 (own) | 5.1 | 5.7 | 6.5 | 4.9 | |
+| input offset, mean and 3 sigma, mV (stretch) | 10 | | | | | -0.29 and 2.62 (20 samples, tt) |
 
-The supply gain at 1 MHz also meets the stretch limit of -40 dB at every corner, but not in the
-worst mismatch sample. Above 10 MHz the supply gain rises and reaches -5.3 dB at 100 MHz at
-ss_cold. The model figure (model against transistors) is not measured yet, and no figure comes
-from an extracted layout yet. `signoff/pending` lists every part not built.
+The ADC's sampling switch adds 0.26 % to the gain seen in its held samples, because its hold
+step depends on the signal (-0.83 mV at OUT - VREF of -0.23 V, +0.36 mV at +0.23 V, tt), so the
+gain error from ADC samples reads below that of the gain bench. The same hold step carries a
+1 MHz part of its own, which partly cancels the IP's at ss_cold. Both are properties of the ADC
+load, not of the IP.
+
+The stretch row for the supply gain at 1 MHz (-40 dB) is missed with the extracted core at
+ff_hot (-39.4 dB), where the schematic gave -40.4 dB at ff_hot, and in the worst mismatch samples.
+Above 10 MHz the supply gain rises and reaches -7.1 dB at ss_cold. The model figure (model
+against transistors) is not measured yet. `signoff/pending` lists every part not built and every
+figure not met. The crossings of the supply, temperature and process ranges are recorded in
+doc/crossings.rst.
 
 ## Use
 
 ```
 make bench CORNER=tt      # one table of measures, a column per corner (all four without CORNER)
 make test                 # the tests of the measurement code
+make layout               # build/layout/diffamp.gds from layout/diffamp.py
+make extract              # signoff's extraction of diffamp, then its loop bench on the extraction
+make crossings            # each block's shortest bench at the crossings, into doc/crossings.rst
 ```
 
 `make opcheck CORNER=ss_cold` prints each transistor's Vgs - Vth and Vds - Vdsat at OUT - VREF of
--0.5, 0 and +0.5 V. `make signoff` runs the sign-off. `make layout`, `make extract` and
-`make datasheet` are not built yet and fail.
+-0.5, 0 and +0.5 V. `make signoff` runs the sign-off of the front end. `make bench`, `make signoff`
+and `make crossings` need the layout, so `make layout` comes first. `make datasheet` is not built
+yet and fails.
 
 ## Tools
 
 The project needs ngspice 45, Python 3.11 with numpy (pytest for the tests), the SKY130A PDK
-under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine, which runs every bench at
-the corners and mismatch samples of `signoff/tickbridge.limits.toml` and judges each figure.
-Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on
-the pending list. `.ci/run` installs the packages, runs `make test` and
-`signoff run signoff/tickbridge.toml`, and prints `signoff/pending`.
+under `$PDK_ROOT`, Magic and netgen, a Python with KLayout's module named by `$PYTHON_EXE` (for
+layout/diffamp.py), and `signoff`, the sign-off command of this machine. signoff runs every bench
+at the corners and mismatch samples of the locked limits, judges each figure, and for the drawn
+core runs DRC, LVS and extraction. Only a run that ends in `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means every failure is on the pending list. `.ci/run` installs the packages, runs
+`make test` and `make layout`, then `signoff run` on signoff/diffamp.toml and
+signoff/tickbridge.toml, and prints `signoff/pending`.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block (bias, opamp_n, opamp_p, gainnet, vref, diffamp) and the top level tickbridge |
-| benches/ | ngspice decks psr, gain, noise, loop, step, idd, main, offset and modes, and the bench fixture they share |
-| tickbridge/ | measurement code: raw-file reader, loop gain, settling, slew, the post scripts of the benches, the bench table and the operating-point check |
-| tests/ | pytest cases of the measurement code, with their decks in tests/cases/ |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | the design review table and a note on each design failure met |
+| layout/ | diffamp.py, which places and wires the diffamp units in klayout.db, units.tcl, which makes the unit devices with the kit's Magic generators, and plot.py, which draws doc/diffamp_layout.png |
+| benches/ | ngspice decks psr, gain, noise, loop, step, slew, idd, main, offset and modes, the bench fixture they share, and diffamp_loop, the loop of the drawn diffamp alone |
+| tickbridge/ | measurement code: raw-file reader, loop gain, settling, slew, sine fit, the post scripts of the benches, the bench table and the operating-point check |
+| tests/ | pytest cases of the measurement code and the crossings record, with their decks in tests/cases/ and the planted layout fault in tests/faults/ |
+| signoff/ | the locked limits, the configurations of the front end and of the drawn diffamp, and the pending list |
+| crossings/ | the configuration of the crossings and table.py, which writes doc/crossings.rst |
+| doc/ | the design review table, the crossings record, a note on each design failure met, and the layout plot |
 | tools/ | the script that types out the string segments of gainnet |
