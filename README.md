@@ -58,7 +58,7 @@ The sign-off also holds every row at fs_1v98_hot (fs, 1.98 V, 85 C, typical resi
 capacitors), a crossing kept as a corner of the project's own, and the project's row `headroom`
 (50 mV of Vds - Vdsat on every transistor but the select gates) at every corner. Both came after
 the run above. Their figures are in doc/crossings.rst and in `signoff sim signoff/tickbridge.toml
-opcheck main modes noise --samples 0` at five corners on the commit that added them.
+opcheck main modes noise --samples 0` at five corners on the tree of commit f362047.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | mismatch, worst |
 |---|---|---|---|---|---|---|
