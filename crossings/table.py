@@ -11,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tickbridge import figures  # noqa: E402
+from tickbridge import table as runs  # noqa: E402
 
 CONFIG = Path("crossings/blocks.toml")
 
@@ -94,13 +95,9 @@ def verdicts(text, crossing):
 
 
 def bench_figures(folder, bench, crossing):
-    here = folder / "spec" / bench / re.sub(r"[^\w.+-]", "_", crossing)
-    logs = [here / name for name in ("run.log", "post.log", "command.log") if (here / name).exists()]
-    if not logs:
-        raise RunError(f"{bench} at {crossing}: no log in {here}")
     try:
-        return figures.parse("\n".join(log.read_text() for log in logs))
-    except figures.FigureError as error:
+        return figures.parse(runs.run_logs(runs.run_folder(folder, bench, crossing)))
+    except (LookupError, figures.FigureError) as error:
         raise RunError(f"{bench} at {crossing}: {error}") from error
 
 
@@ -115,7 +112,7 @@ def collect(run, crossings, benches):
         for bench in benches:
             values[crossing, bench] = bench_figures(run / crossing, bench, crossing)
         if "opcheck" in benches:
-            text = (run / crossing / "spec" / "opcheck" / crossing / "command.log").read_text()
+            text = (runs.run_folder(run / crossing, "opcheck", crossing) / "command.log").read_text()
             match = re.search(r"worst saturation margin: (\S+)", text)
             if not match:
                 raise RunError(f"opcheck at {crossing}: the worst transistor is not named")

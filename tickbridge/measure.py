@@ -265,9 +265,7 @@ def fourier_phasor(t, y, frequency, start, periods):
     stop = start + periods / frequency
     if start < t[0] or stop > t[-1]:
         raise MeasureError(f"{start} to {stop} s lies outside the record {t[0]} to {t[-1]} s")
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    points = np.concatenate((np.interp([start], t, y), y[inside], np.interp([stop], t, y)))
+    times, points = _segment(t, y, start, stop)
     weighted = points * np.exp(-2j * np.pi * frequency * times)
     area = np.sum(0.5 * (weighted[1:] + weighted[:-1]) * np.diff(times))
     return complex(2 * area * frequency / periods)
@@ -278,9 +276,7 @@ def time_average(t, y, start, stop):
     t, y = _waveform(t, y)
     if not t[0] <= start < stop <= t[-1]:
         raise MeasureError(f"{start} to {stop} s is empty or outside the record {t[0]} to {t[-1]} s")
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    points = np.concatenate((np.interp([start], t, y), y[inside], np.interp([stop], t, y)))
+    times, points = _segment(t, y, start, stop)
     return float(np.sum(0.5 * (points[1:] + points[:-1]) * np.diff(times)) / (stop - start))
 
 
@@ -385,6 +381,14 @@ def _spectrum(freq, values):
     if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
         raise MeasureError("frequency must be positive and rising")
     return freq, values
+
+
+def _segment(t, y, start, stop):
+    """The points of y strictly inside start..stop, with both ends interpolated."""
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    points = np.concatenate((np.interp([start], t, y), y[inside], np.interp([stop], t, y)))
+    return times, points
 
 
 def _waveform(t, y):

@@ -9,6 +9,19 @@ from pathlib import Path
 from . import figures
 
 
+def run_folder(out, bench, corner):
+    """Folder in which signoff sim --out OUT left one bench's run at one corner."""
+    return Path(out, "spec", bench, re.sub(r"[^\w.+-]", "_", corner))
+
+
+def run_logs(folder):
+    """Text of the logs that one run left, deck, post script and command in that order."""
+    logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).exists()]
+    if not logs:
+        raise LookupError(f"no log in {folder}")
+    return "\n".join(log.read_text() for log in logs)
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m tickbridge.table")
     parser.add_argument("benches", nargs="+")
@@ -27,14 +40,10 @@ def main():
     broken = []
     for bench in args.benches:
         for corner in corners:
-            folder = Path(args.out, "spec", bench, re.sub(r"[^\w.+-]", "_", corner))
-            logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).exists()]
-            if not logs:
-                broken.append(f"{bench} at {corner}: no log in {folder}")
-                continue
+            folder = run_folder(args.out, bench, corner)
             try:
-                columns[corner][bench] = figures.parse("\n".join(log.read_text() for log in logs))
-            except figures.FigureError as error:
+                columns[corner][bench] = figures.parse(run_logs(folder))
+            except (LookupError, figures.FigureError) as error:
                 broken.append(f"{bench} at {corner}: {error}")
             if bench == "opcheck" and (folder / "command.log").exists():
                 print(f"{bench} at {corner}:\n{(folder / 'command.log').read_text()}")
