@@ -1,27 +1,36 @@
 CONFIG := signoff/tickbridge.toml
 BENCHES := psr gain noise loop step idd main offset modes slew
 CORNER ?= tt,ss_cold,ss_hot,ff_hot
-PYTHON ?= python3
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+
+# the post scripts and checks that signoff runs call python3 from PATH
+export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: bench opcheck test signoff crossings layout extract datasheet clean
 
-bench:
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+bench: $(VENV)/.done
 	$(PYTHON) -m tickbridge.table --config $(CONFIG) --corner $(CORNER) $(BENCHES)
 
-opcheck:
+opcheck: $(VENV)/.done
 	$(PYTHON) -m tickbridge.table --config $(CONFIG) --corner $(CORNER) --schematic --out build/opcheck opcheck
 
-test:
+test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(VENV)/.done
 	signoff run $(CONFIG)
 
 # signoff sim exits 1 on a missed row, which the document reports, and 2 when it can't run
 CROSSINGS := ff_1v62_hot ff_1v62_cold ss_1v98_cold sf_1v62_cold fs_1v62_cold sf_1v98_hot fs_1v98_hot ss_cold_rc_low ss_hot_rc_low ff_hot_rc_high
 CROSSING_BENCHES := idd loop gain psr step opcheck
 
-crossings: layout
+crossings: layout $(VENV)/.done
 	rm -rf build/crossings && mkdir -p build/crossings
 	$(PYTHON) crossings/table.py stamp --benches "$(CROSSING_BENCHES)" > build/crossings/run.txt
 	for corner in $(CROSSINGS); do \
@@ -33,13 +42,18 @@ crossings: layout
 layout:
 	$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module} layout/diffamp.py
 
-extract: layout
+extract: layout $(VENV)/.done
 	signoff extract signoff/diffamp.toml diffamp
 	signoff sim signoff/diffamp.toml loop --corner $(CORNER) -j 2 --out build/extract
 
-datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2
-	@exit 1
+# the last run is reused, and a clean clone signs off first. make layout stamps the GDS with the
+# time, and the generator holds a run to the files it read, so the layout is made only for a new run.
+# signoff run exits 1 on a failed check, which the datasheet shows as unmet. make -n runs a line
+# that calls $(MAKE), so the sign-off has a line of its own.
+datasheet: $(VENV)/.done
+	test -f build/signoff/$(basename $(notdir $(CONFIG)))/report.json || $(MAKE) layout
+	test -f build/signoff/$(basename $(notdir $(CONFIG)))/report.json || { signoff run $(CONFIG); test $$? -le 1; }
+	$(PYTHON) -m tickbridge.datasheet --config $(CONFIG)
 
 clean:
 	rm -rf build spec

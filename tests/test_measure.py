@@ -392,7 +392,7 @@ def test_transient_raw_file(tmp_path):
 
 # damaged raw files
 
-@pytest.mark.parametrize("keep", [0.999, 0.7, 0.3, 0.001])
+@pytest.mark.parametrize("keep", [0.999, 0.7, 0.3, 0.001, 0.0])
 def test_truncated_raw_raises(twopole_raw, tmp_path, keep):
     data = twopole_raw.read_bytes()
     cut = tmp_path / "cut.raw"
@@ -434,6 +434,24 @@ def test_garbled_raw_header_raises(twopole_raw, tmp_path, old, new):
     damaged.write_bytes(data.replace(old, new, 1))
     with pytest.raises(RawFileError):
         rawfile.read(damaged)
+
+
+@pytest.mark.parametrize("extra", [b"\0" * 8, b"\0" * 64, b"garbage\n" * 4], ids=["8 zeros", "64 zeros", "text"])
+def test_raw_bytes_left_over_raise(twopole_raw, tmp_path, extra):
+    damaged = tmp_path / "damaged.raw"
+    damaged.write_bytes(twopole_raw.read_bytes() + extra)
+    with pytest.raises(RawFileError):
+        rawfile.read(damaged)
+
+
+def test_first_of_two_plots_cut_short_raises(twopole_raw, tmp_path):
+    data = twopole_raw.read_bytes()
+    second = data.index(b"Title:", 1)
+    damaged = tmp_path / "damaged.raw"
+    for cut in (8, 64):
+        damaged.write_bytes(data[:second - cut] + data[second:])
+        with pytest.raises(RawFileError):
+            rawfile.read(damaged)
 
 
 # bench output

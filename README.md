@@ -22,7 +22,9 @@ in1 and in2 are two-stage NMOS-input op-amps whose feedback taps come from one s
 equal res_high_po segments between O1 and O2. The select gates sit between the taps and the
 op-amp inputs, where no current flows. The difference amplifier and the VREF buffer use a
 PMOS-input op-amp with an NMOS second stage, so their Miller capacitors couple to ground and not
-to VDD. Every current derives from IBIAS.
+to VDD. Every current derives from IBIAS. The front end has no logic of its own, because the
+gain select is decoded by transistors in the gain network and the ADC clock belongs to the
+testbench, so there is no logic bench, logic flow or logic fault.
 
 The difference amplifier (diffamp, with its op-amp, Miller network and eight gain and four shunt
 segments) is drawn by layout/diffamp.py, and every bench of the front end simulates its
@@ -117,14 +119,28 @@ yet and fails.
 
 ## Tools
 
-The project needs ngspice 45, Python 3.11 with numpy (pytest for the tests), the SKY130A PDK
+The project needs ngspice 45, Python 3.11 with its venv module, the SKY130A PDK
 under `$PDK_ROOT`, Magic and netgen, a Python with KLayout's module named by `$PYTHON_EXE` (for
-layout/diffamp.py), and `signoff`, the sign-off command of this machine. signoff runs every bench
-at the corners and mismatch samples of the locked limits, judges each figure, and for the drawn
-core runs DRC, LVS and extraction. Only a run that ends in `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means every failure is on the pending list. `.ci/run` installs the packages, runs
-`make test` and `make layout`, then `signoff run` on signoff/diffamp.toml and
-signoff/tickbridge.toml, and prints `signoff/pending`.
+layout/diffamp.py), and `signoff`, the sign-off command of this machine. The Python packages are
+pinned in requirements.txt, and make installs them into build/venv the first time a target needs
+them. That venv comes first on the PATH of every recipe, because the post scripts that signoff
+runs call python3. signoff runs every bench at the corners and mismatch samples of the locked
+limits, judges each figure, and for the drawn core runs DRC, LVS and extraction. Only a run that
+ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list.
+`.ci/run` installs the packages, runs `make test` and `make layout`, then `signoff run` on
+signoff/diffamp.toml and signoff/tickbridge.toml, and prints `signoff/pending`.
+
+The raw files of ngspice are read by the project's own reader, tickbridge/rawfile.py, and not by
+spicelib. spicelib 1.6.4 reads the raw files of the tests and those of a tt run of the psr, gain,
+loop, step, main and modes benches to the same values, bit for bit, and the post scripts print
+the same figures from it. It raises an error on a binary file cut inside its data, an ascii file
+cut by whole lines, a garbled variable line, and a garbled No. Points or Plotname line (the last
+two as a plain ValueError or KeyError). It reads without an error an empty file or one cut inside
+its header (as no plots), an ascii file cut inside its last number, bytes left over after the last
+plot, a first plot cut short ahead of a second one, a No. Points line one above or below the true
+count, a No. Variables line that disagrees with the variable table, and a garbled Flags line of an
+AC plot. It also returns a .meas vector tagged dims=1 at the length of the plot, padding included.
+tickbridge/rawfile.py raises RawFileError on every one of these, and the tests hold each case.
 
 ## Files
 
