@@ -13,8 +13,8 @@ STEP = 0.5
 BAND = 0.001 * STEP
 
 
-def load(name, count=1):
-    plots = rawfile.read(Path(os.environ.get("SIGNOFF_DIR", ".")) / name)
+def load(name, count=1, folder=None):
+    plots = rawfile.read(Path(folder or os.environ.get("SIGNOFF_DIR", ".")) / name)
     if len(plots) != count:
         raise SystemExit(f"{name}: {len(plots)} plots, expected {count}")
     return plots[0] if count == 1 else plots
@@ -105,9 +105,9 @@ NAMES = {
 }
 
 
-def loop_gain(name):
+def loop_gain(name, folder=None):
     kind = name.split("_")[0]
-    runs = [load(f"loop_{name}_v.raw"), load(f"loop_{name}_i.raw")]
+    runs = [load(f"loop_{name}_v.raw", folder=folder), load(f"loop_{name}_i.raw", folder=folder)]
     probes = LOOPS[kind]
     vectors = []
     for run in runs:
