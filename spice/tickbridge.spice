@@ -1,6 +1,7 @@
 .include bias.spice
 .include opamp_n.spice
 .include opamp_p.spice
+.include opamp_vref.spice
 .include gainnet.spice
 .include vref.spice
 .include diffamp.spice

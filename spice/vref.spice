@@ -21,10 +21,8 @@ XC7 MID VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XC8 MID VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * unity-gain buffer, fed back through its own sense pin
-XOP VDD VSS MID SENSE VREF IB opamp_p
+XOP VDD VSS MID SENSE VREF IB opamp_vref
 
-* wire estimates
-* opamp_p is the drawn op-amp of diffamp and carries no estimates of its own, so its bias
-* line is estimated here and its two inner nets, X and TAIL, go without one
+* wire estimate
 CwIB IB VSS 20f
 .ends

@@ -50,7 +50,7 @@ def test_document_holds_figures_and_misses(tmp_path, monkeypatch):
     missed = table.write(tmp_path, out)
     text = out.read_text()
     assert "commit 1234abc, started" in text
-    assert "idd_ua 1.5" in text and "pm_vref_deg 2.5" in text
+    assert "idd_ua 1.5" in text and "pm_vref_deg 1.5" in text and "loop_1k_diff_db 2.5" in text
     assert "missed pm_diff" in text and "met pm_vref" in text
     assert {name for _, name, _ in missed} == {"pm_diff"}
 

@@ -75,7 +75,7 @@ Vcmv CMV 0 dc {{vdd/2}} ac {{accm}}
 Vdv PV CMV dc 0 ac {{acdiff}}
 Vipv PV PVX 0
 Vinv NV NVX 0
-xvop VDD 0 PVX NVX OV IB_VREF opamp_p
+xvop VDD 0 PVX NVX OV IB_VREF opamp_vref
 Lv OV NV 1g
 Cv NV CMV 1
 Rlv OV LOAD {load_ohm}
@@ -213,7 +213,7 @@ def mismatch_deck(header_text, netlist):
     for index in range(MISMATCH_COPIES):
         copies += [f"xin{index} VDD 0 HALF IN{index} IN{index} VBN_IN opamp_n",
                    f"xdiff{index} VDD 0 THIRD DF{index} DF{index} IB_DIFF opamp_p",
-                   f"xvref{index} VDD 0 HALF VR{index} VR{index} IB_VREF opamp_p"]
+                   f"xvref{index} VDD 0 HALF VR{index} VR{index} IB_VREF opamp_vref"]
         prints += [f"let spread_in_{index} = v(in{index}) - v(half)",
                    f"let spread_diff_{index} = v(df{index}) - v(third)",
                    f"let spread_vref_{index} = v(vr{index}) - v(half)"]

@@ -82,7 +82,7 @@ DIAGRAM = """\
       │          │             ┌── gates ◀── taps ┤  SEL32       │        │
       │          └─ INN ─▶ in2 (opamp_n) ─── O2 ──┴──────────────┴─▶      │
       │                                                                    │
-      └─ 400k ─┬─ 400k ─ VSS, 8 pF ─▶ vref buffer (opamp_p) ─▶ VREF ───────┴─▶ ADC
+      └─ 400k ─┬─ 400k ─ VSS, 8 pF ─▶ vref buffer (opamp_vref) ▶ VREF ─────┴─▶ ADC
  IBIAS ─▶ bias ─▶ one tail line for in1 and in2, sunk currents for diffamp and the vref buffer"""
 
 PINS = (

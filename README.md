@@ -14,7 +14,7 @@ arrives as input common mode, since the bridge hangs from the same supply.
       │          │             ┌── gates ◀── taps ┤  SEL32       │        │
       │          └─ INN ─▶ in2 (opamp_n) ─── O2 ──┴──────────────┴─▶      │
       │                                                                    │
-      └─ 400k ─┬─ 400k ─ VSS, 8 pF ─▶ vref buffer (opamp_p) ─▶ VREF ───────┴─▶ ADC
+      └─ 400k ─┬─ 400k ─ VSS, 8 pF ─▶ vref buffer (opamp_vref) ▶ VREF ─────┴─▶ ADC
  IBIAS ─▶ bias ─▶ one tail line for in1 and in2, sunk currents for diffamp and the vref buffer
 ```
 
