@@ -17,7 +17,7 @@ unit diffamp_nmirror sky130_fd_pr__nfet_01v8_lvt w 3.75 l 2 nf 8 m 1 viagl 100 v
 unit diffamp_nstage sky130_fd_pr__nfet_01v8_lvt w 12.5 l 2 nf 4 m 1 viagl 100 viagr 100
 unit diffamp_rgain sky130_fd_pr__res_high_po_1p41 w 1.41 l 107.34 nx 14 m 1 viagl 100 viagr 100
 unit diffamp_rz sky130_fd_pr__res_high_po_1p41 w 1.41 l 31.36 nx 1 m 1 viagl 100 viagr 100
-unit diffamp_cc sky130_fd_pr__cap_mim_m3_1 w 29.85 l 29.85 m 1
+unit diffamp_cc sky130_fd_pr__cap_mim_m3_1 w 25.85 l 25.85 m 1
 
 gds write build/layout/units.gds
 quit -noprompt

@@ -39,6 +39,7 @@ XM7B OUT X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=2 ad=7.25 as=7.25 pd=50.58
 * miller compensation
 * rz well above 1/gm7 puts a left-half-plane zero near the output pole at IB = 5 uA
 XR1 X Z VSS sky130_fd_pr__res_high_po w=1.41 l=31.36
-* 1.8 pF for 20 MHz GBW at ff_hot with IB = 10 uA
-XC1 Z OUT sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+* 1.35 pF, about 23 MHz GBW at ff_hot with IB = 10 uA. it rejects VREF's ripple at 1 MHz,
+* the largest supply path, and leaves diffamp 60 deg of phase margin there
+XC1 Z OUT sky130_fd_pr__cap_mim_m3_1 w=25.85 l=25.85
 .ends

@@ -1,7 +1,8 @@
 .subckt opamp_vref VDD VSS INP INN OUT IB
 
-* the VREF buffer's op-amp: opamp_p with a wider pair, since its input sits at VDD/2 and not
-* at the third of it that diffamp's shunts give, and the tail needs the room at sf and -40 C
+* the VREF buffer's op-amp, opamp_p's circuit with a wider pair, since its input sits at VDD/2
+* and not at the third of it that diffamp's shunts give, and the tail needs the room at sf and
+* -40 C
 
 * mirror units, 5 uA each at IB = 10 uA, repeated so that each unit draws its own mismatch
 * bias diode, two units
@@ -39,8 +40,9 @@ XM4 X D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 p
 XM7A OUT X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XM7B OUT X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
-* miller compensation, as opamp_p
-* the wider pair adds gate-drain capacitance at X, which costs about 3 degrees at ff_hot
+* miller compensation
+* 1.8 pF, about 20 MHz GBW at ff_hot. the wider pair adds gate-drain capacitance at X, which
+* costs about 3 degrees there
 XR1 X Z VSS sky130_fd_pr__res_high_po w=1.41 l=31.36
 XC1 Z OUT sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
 

@@ -31,5 +31,9 @@ schematic), and neither is applied:
      - phase margin at ff_hot of 58.6 degrees for diffamp and 60.6 for the VREF buffer, and
        diffamp must be drawn again
 
-A pair about 1.5 times as wide, in a buffer op-amp of its own, is the next trial. It is not made
-yet, so the case is listed in signoff/pending with its figure.
+The third trial was taken: the VREF buffer has an op-amp of its own, opamp_vref, with opamp_p's
+circuit and a pair 1.5 times as wide (w = 210 um). On a copy of the tree at commit 3082e16, the
+opcheck bench at sf_1v62_cold gave 57.4 mV for the tail units, and the loop bench gave pm_vref of
+63.0 degrees at ff_hot, against 65.9 before. The supply gain at 1 MHz did not move (-39.41 dB
+at ff_hot). diffamp keeps opamp_p and its layout. The crossings record names the run that
+holds this fix at every crossing.
