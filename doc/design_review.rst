@@ -195,11 +195,12 @@ difference amplifier and every other block from its schematic, unless a row name
      - The drawn difference amplifier costs about 1 dB of supply gain at 1 MHz against its
        schematic, and the stretch row supply_gain_1m_stretch (-40 dB) is missed at ff_hot.
      - stretch row only
-     - None yet. The binding row keeps 9.4 dB of margin. The parasitics of the two op-amp
-       inputs to TAIL are balanced (about 14 fF each) in the extraction.
-     - psr at ff_hot: -39.4 dB with the extracted core, -40.4 dB from ``signoff sim
-       signoff/tickbridge.toml psr --corner ff_hot --samples 0 --schematic`` at commit a3b3f49.
-       Listed in signoff/pending.
+     - opamp_p's Miller capacitor cut from 1.8 to 1.35 pF and drawn again, which raises
+       diffamp's loop gain at 1 MHz against the VREF ripple, the largest path. The VREF buffer
+       keeps 1.8 pF in an op-amp of its own. The trials are in the failure note on the supply
+       gain against the stretch limit.
+     - ``signoff run signoff/tickbridge.toml`` at commit 8b43734: -41.8 dB at ff_hot with the
+       extracted core, pm_diff 60.0 degrees there.
    * - F8
      - At the crossing fs, 1.98 V, 85 C the output cascode XC4 of opamp_n left saturation
        (-8.2 mV of Vds - Vdsat), and the gain error there reached 1.33 %.
@@ -214,5 +215,8 @@ difference amplifier and every other block from its schematic, unless a row name
        Vds - Vdsat against 50 mV, because the kit's sf corner puts the pfet_01v8_lvt threshold
        near 0.75 V there.
      - headroom rule at a crossing; the buffer works (88.7 deg, -42.1 dB at 1 MHz)
-     - None yet. Two trials (half the bias, a pair twice as wide) cost phase margin at ff_hot.
-     - ``make crossings`` at commit 793c3d0. Listed in signoff/pending.
+     - The VREF buffer's op-amp is opamp_vref, opamp_p's circuit with a pair 1.5 times as wide.
+       Two earlier trials (half the bias, a pair twice as wide in opamp_p) cost phase margin at
+       ff_hot.
+     - ``make crossings`` at commit 3b6cb18: 57.4 mV at sf_1v62_cold. ``signoff run
+       signoff/tickbridge.toml`` at commit 8b43734: pm_vref 62.9 degrees at ff_hot.

@@ -71,6 +71,7 @@ NAMES = {
     "mode_gain_error_10": "Gain error at select code 10 (gain 8)",
     "mode_gain_error_11": "Gain error at select code 11 (gain 32)",
     "model_agreement": "Model minus transistors, supply gain at 1 MHz, magnitude",
+    "model_supply_gain_1m": "Supply gain at 1 MHz from the model",
     "offset": "Input offset before trim, mean and 3 sigma",
     "headroom": "Least Vds - Vdsat, select gates excepted",
 }
