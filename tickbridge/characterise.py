@@ -1,7 +1,6 @@
 """The model bench: block simulations at one corner, the model's parameters, and the comparison
 of its 1 MHz supply gain with the whole front end on transistors."""
 
-import json
 import os
 import re
 import subprocess

@@ -8,7 +8,7 @@ values come from the same block simulations.
 """
 
 import json
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -56,7 +56,6 @@ class Result:
     noise_sources: dict
     noise_density: np.ndarray
     noise_rms: float
-    extras: dict = field(default_factory=dict)
 
 
 # op-amp ports
