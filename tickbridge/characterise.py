@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, model, rawfile
+from .opcheck import top_level
 
 SWEEP = "dec 20 10 100meg"
 LOAD_OHM = 75e3
@@ -237,11 +238,6 @@ def spreads(text):
     return result
 
 
-def top_level(root):
-    text = (root / "spice" / "tickbridge.spice").read_text()
-    return "\n".join(line for line in text.split("\n") if not line.lower().startswith(".include"))
-
-
 def run(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
@@ -358,7 +354,7 @@ def main():
     print(f"transistor_supply_gain_1m_db = {measured_1m:.5g}")
     print(f"supply_gain_1m_db = {model_1m:.5g}")
     print(f"supply_gain_1m_delta_db = {abs(model_1m - measured_1m):.4g}")
-    model.write_records(result, folder / "model_records.json", transistor_1m_db=measured_1m)
+    model.write_records(result, folder / "model_records.json", model_1m, measured_1m)
 
 
 if __name__ == "__main__":

@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import measure
+
 BOLTZMANN = 1.380649e-23
 BRIDGE_COMMON = 0.5
 GAINS = (8, 32)
@@ -220,17 +222,11 @@ def noise_sources(params, gain):
 
 
 def integrate(frequency, density, low, high):
-    """Rms over low..high of a density in V/rtHz, trapezoids on the power with the band edges
-    interpolated in log frequency."""
-    frequency = np.asarray(frequency, dtype=float)
-    power = np.asarray(density, dtype=float) ** 2
-    if not frequency[0] <= low < high <= frequency[-1]:
-        raise ModelError(f"band {low} to {high} Hz lies outside the noise sweep")
-    inside = (frequency > low) & (frequency < high)
-    edges = np.interp(np.log10([low, high]), np.log10(frequency), power)
-    band = np.concatenate(([low], frequency[inside], [high]))
-    values = np.concatenate(([edges[0]], power[inside], [edges[1]]))
-    return float(np.sqrt(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(band))))
+    """Rms over low..high of a density in V/rtHz, trapezoids on the power."""
+    try:
+        return measure.integrated_noise(frequency, density, low, high)
+    except measure.MeasureError as error:
+        raise ModelError(f"noise sweep: {error}") from None
 
 
 # whole model
@@ -264,18 +260,14 @@ def evaluate(params, gain=32):
 
 def at(frequency, values, target):
     """Complex value at target, interpolated in log frequency on magnitude and unwrapped phase."""
-    frequency = np.asarray(frequency, dtype=float)
-    values = np.asarray(values, dtype=complex)
-    if not frequency[0] <= target <= frequency[-1]:
-        raise ModelError(f"{target} Hz lies outside the sweep")
-    position, grid = np.log10(target), np.log10(frequency)
-    level = np.interp(position, grid, np.log(np.abs(values)))
-    angle = np.interp(position, grid, np.unwrap(np.angle(values)))
-    return complex(np.exp(level + 1j * angle))
+    try:
+        return measure.gain_at(frequency, np.asarray(values, dtype=complex), target)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def db(value):
-    return float(20 * np.log10(abs(value)))
+    return float(measure.db(value))
 
 
 def figures(result):
@@ -405,9 +397,8 @@ def load(path):
     return params
 
 
-def write_records(result, path, transistor_1m_db):
+def write_records(result, path, model_1m, transistor_1m_db):
     """Model curves for the datasheet and the record: supply gain and input noise density."""
-    model_1m = db(at(result.frequency_hz, result.supply_gain, 1e6))
     data = {
         "corner": result.corner,
         "source": "model",
@@ -416,7 +407,7 @@ def write_records(result, path, transistor_1m_db):
         "supply_phase_deg": [float(value) for value in np.degrees(np.unwrap(np.angle(result.supply_gain)))],
         "noise_frequency_hz": [float(value) for value in result.noise_frequency_hz],
         "noise_density_nv": [float(value) for value in result.noise_density * 1e9],
-        "supply_gain_1m_db": model_1m,
+        "supply_gain_1m_db": float(model_1m),
         "transistor_supply_gain_1m_db": float(transistor_1m_db),
         "delta_db": abs(model_1m - transistor_1m_db),
     }
