@@ -609,21 +609,10 @@ def step_plot(run, corners, values, source):
     return finish(figure, [output, error], source)
 
 
-def crossing(x, y, level):
-    rising = np.flatnonzero((y[:-1] < level) & (y[1:] >= level))
-    if len(rising) == 0:
-        raise measure.MeasureError(f"the sweep never reaches {level} V")
-    index = rising[0]
-    return x[index] + (level - y[index]) * (x[index + 1] - x[index]) / (y[index + 1] - y[index])
-
-
 def endpoint_deviation(x, y, low, high):
-    """Output and its deviation from the line through the ends, as a fraction of high - low."""
-    start, stop = crossing(x, y, low), crossing(x, y, high)
-    inside = (x > start) & (x < stop)
-    line = low + (x[inside] - start) * (high - low) / (stop - start)
-    deviation = (y[inside] - line) / (high - low)
-    return np.concatenate(([low], y[inside], [high])), np.concatenate(([0.0], deviation, [0.0]))
+    """The nonlinearity curve, closed at its ends where the deviation is zero by definition."""
+    level, deviation = measure.endpoint_deviation(x, y, low, high)
+    return np.concatenate(([low], level, [high])), np.concatenate(([0.0], deviation, [0.0]))
 
 
 def nonlinearity_plot(run, corners, source):

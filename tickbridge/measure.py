@@ -291,13 +291,12 @@ def clock_edges(t, clock, level, falling=True):
     return t[found] + fraction * (t[found + 1] - t[found])
 
 
-def endpoint_nonlinearity(x, y, low, high):
-    """Largest deviation of y from the line through its ends at y = low and y = high.
+def endpoint_deviation(x, y, low, high):
+    """y between its ends at y = low and y = high, and its deviation from the line through them.
 
     x is the swept input, y the output, rising with x between the two ends.
-    The ends are interpolated, and so is the curve between sweep points. The
-    deviation of the largest magnitude is returned with its sign, as a
-    fraction of high - low.
+    The ends are interpolated. The deviation is a fraction of high - low, at
+    each sweep point between the ends.
     """
     x, y = _waveform(x, y)
     if not low < high:
@@ -312,8 +311,14 @@ def endpoint_nonlinearity(x, y, low, high):
     if np.any(np.diff(y[inside]) <= 0):
         raise MeasureError("the output does not rise between the ends")
     line = low + (x[inside] - start) * (high - low) / (stop - start)
-    deviation = y[inside] - line
-    return float(deviation[np.argmax(np.abs(deviation))] / (high - low))
+    return y[inside], (y[inside] - line) / (high - low)
+
+
+def endpoint_nonlinearity(x, y, low, high):
+    """Largest deviation of y from the line through its ends, with its sign, as a fraction of
+    high - low (see endpoint_deviation). The curve is interpolated between sweep points."""
+    _, deviation = endpoint_deviation(x, y, low, high)
+    return float(deviation[np.argmax(np.abs(deviation))])
 
 
 def overshoot(t, y, initial, final):
