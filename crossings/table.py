@@ -61,11 +61,9 @@ def read_stamp(path):
 
 
 def load_config(path):
-    config = tomllib.loads(path.read_text())
-    limits = tomllib.loads(Path(config["include"]).read_text()) if "include" in config else {}
-    rows = {row["name"]: row | {"own": False} for row in limits.get("spec", [])}
-    rows |= {row["name"]: row | {"own": True} for row in config.get("spec", [])}
-    return config.get("corner", []), rows
+    """The crossings, which are the configuration's own corners, and every row by name."""
+    corners, rows = runs.configuration(path)
+    return [corner for corner in corners if corner["own"]], {row["name"]: row for row in rows}
 
 
 def netlist_words(path):

@@ -3,12 +3,12 @@
 import argparse
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from . import model
+from .table import ConfigError, configuration
 
 CONFIG = Path("signoff/tickbridge.toml")
 LAYOUT = Path("build/layout/diffamp.gds")
@@ -27,20 +27,11 @@ class BudgetError(Exception):
 
 
 def corners(config):
-    """Corner name and process of every corner that the configuration and its includes hold."""
-    found, files = {}, [config]
-    while files:
-        path = files.pop()
-        try:
-            data = tomllib.loads(path.read_text())
-        except FileNotFoundError:
-            raise BudgetError(f"{path}: no such configuration") from None
-        except tomllib.TOMLDecodeError as error:
-            raise BudgetError(f"{path}: {error}") from None
-        include = data.get("include", [])
-        files += [Path(name) for name in ([include] if isinstance(include, str) else include)]
-        for corner in data.get("corner", []):
-            found[corner["name"]] = corner["process"]
+    """Process of every corner that the configuration and its includes hold, by corner name."""
+    try:
+        found = {corner["name"]: corner["process"] for corner in configuration(config)[0]}
+    except ConfigError as error:
+        raise BudgetError(str(error)) from None
     if not found:
         raise BudgetError(f"{config}: no corners")
     return found

@@ -11,7 +11,6 @@ import re
 import subprocess
 import sys
 import textwrap
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,7 +22,7 @@ from matplotlib.ticker import FormatStrFormatter  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import measure, post, rawfile  # noqa: E402
-from .table import run_folder  # noqa: E402
+from .table import ConfigError, configuration, run_folder  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/tickbridge.toml"
@@ -162,34 +161,23 @@ class Line:
 
 # configuration
 
-def read_toml(path):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise DatasheetError(f"{path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path}: {error}") from None
-
-
 def read_config(path):
     """Corners and rows of a configuration and the files that it includes."""
-    config = read_toml(path)
-    includes = config.get("include", [])
-    parts = [(read_toml(ROOT / name), False) for name in ([includes] if isinstance(includes, str) else includes)]
-    parts.append((config, True))
-
-    corners = [corner for part, _ in parts for corner in part.get("corner", [])]
+    try:
+        corners, specs = configuration(path, ROOT)
+    except ConfigError as error:
+        raise DatasheetError(str(error)) from None
     names = [corner["name"] for corner in corners]
     rows = []
-    for part, own in parts:
-        for spec in part.get("spec", []):
-            given = spec.get("corners")
-            if given is None:
-                given = ["tt"] if spec.get("samples") else names
-            rows.append(Row(name=spec["name"], figure=spec["figure"], unit=spec.get("unit", ""),
-                            about=spec.get("about", spec["name"]), low=spec.get("min"), high=spec.get("max"),
-                            corners=list(given), samples=spec.get("samples", 0),
-                            statistic=spec.get("statistic", ""), stretch=spec.get("stretch", False), own=own))
+    for spec in specs:
+        given = spec.get("corners")
+        if given is None:
+            given = ["tt"] if spec.get("samples") else names
+        rows.append(Row(name=spec["name"], figure=spec["figure"], unit=spec.get("unit", ""),
+                        about=spec.get("about", spec["name"]), low=spec.get("min"), high=spec.get("max"),
+                        corners=list(given), samples=spec.get("samples", 0),
+                        statistic=spec.get("statistic", ""), stretch=spec.get("stretch", False),
+                        own=spec["own"]))
     if not corners or not rows:
         raise DatasheetError(f"{path} and its includes hold no corner or no row")
     return corners, rows

@@ -4,9 +4,38 @@ import argparse
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from . import figures
+
+
+class ConfigError(ValueError):
+    pass
+
+
+def configuration(path, root="."):
+    """Corners and rows of a sign-off configuration and the files that it includes.
+
+    Includes are named from the project's root. Each corner and row dict gains own = True when
+    the configuration itself holds it, and own = False when an included (locked) file does.
+    """
+
+    def read(name):
+        try:
+            return tomllib.loads(Path(name).read_text())
+        except FileNotFoundError:
+            raise ConfigError(f"{name} is missing") from None
+        except tomllib.TOMLDecodeError as error:
+            raise ConfigError(f"{name}: {error}") from None
+
+    config = read(path)
+    includes = config.get("include", [])
+    parts = [(read(Path(root) / name), False) for name in ([includes] if isinstance(includes, str) else includes)]
+    parts.append((config, True))
+    corners = [corner | {"own": own} for part, own in parts for corner in part.get("corner", [])]
+    rows = [row | {"own": own} for part, own in parts for row in part.get("spec", [])]
+    return corners, rows
 
 
 def run_folder(out, bench, corner):
