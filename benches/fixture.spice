@@ -48,3 +48,11 @@ Vsel8 S8D 0 pwl(0 {sel8*vdd} {tsel1} {sel8*vdd} {tsel1+1n} {sel8_1*vdd} {tsel2} 
 Vsel32 S32D 0 pwl(0 {sel32*vdd} {tsel1} {sel32*vdd} {tsel1+1n} {sel32_1*vdd} {tsel2} {sel32_1*vdd} {tsel2+1n} {sel32_2*vdd} {tsel3} {sel32_2*vdd} {tsel3+1n} {sel32_3*vdd})
 Rsel8 S8D SEL8 1k
 Rsel32 S32D SEL32 1k
+
+* power-down and chop pins through 1 kohm with 1 ns edges: each sits at its level (pd, chop) and
+* leaves it at tpd (tchop) for a width tpdw (tchopw), every tpdper (tchopper)
+.param pd=0 tpd=1 tpdw=1 tpdper=2 chop=0 tchop=1 tchopw=1 tchopper=2
+Vpd PDD 0 pulse({pd*vdd} {(1-pd)*vdd} {tpd} 1n 1n {tpdw} {tpdper})
+Vchop CHD 0 pulse({chop*vdd} {(1-chop)*vdd} {tchop} 1n 1n {tchopw} {tchopper})
+Rpd PDD PD 1k
+Rchop CHD CHOP 1k

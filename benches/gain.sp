@@ -1,7 +1,7 @@
-Tick-Bridge gain at 32 and 8, and output swing
+Tick-Bridge gain at 32 and 8
 .include ../spice/tickbridge.spice
 .include fixture.spice
-xdut VDD_IP VSS_IP INP INN IBIAS SEL8 SEL32 OUT VREF tickbridge
+xdut VDD_IP VSS_IP INP INN IBIAS SEL8 SEL32 PD CHOP OUT VREF tickbridge
 
 .control
 save v(out) v(vref) v(inp) v(inn)
@@ -13,10 +13,6 @@ let vi = v(inp) - v(inn)
 let gain32 = (vo[1] - vo[0]) / (vi[1] - vi[0])
 let gain_error_pct = abs(gain32/32 - 1)*100
 print gain32 gain_error_pct
-
-* swing at gain 32
-dc vsig -40m 40m 0.5m
-write gain32_sweep.raw v(out) v(vref) v(inp) v(inn)
 
 * gain 8
 alterparam sel32=0

@@ -1,7 +1,7 @@
 Tick-Bridge main function: gain 32 and 1 MHz supply gain from adc samples, 10 mVpp supply aggressor on
 .include ../spice/tickbridge.spice
 .include fixture.spice
-xdut VDD_IP VSS_IP INP INN IBIAS SEL8 SEL32 OUT VREF tickbridge
+xdut VDD_IP VSS_IP INP INN IBIAS SEL8 SEL32 PD CHOP OUT VREF tickbridge
 
 * adc clock 200/21 MHz: 200 samples span exactly 21 ripple periods and see 200 ripple phases.
 * the ripple's harmonics 3 to 197 land on other bins, and 199 and 201, the first to fall on

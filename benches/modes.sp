@@ -1,7 +1,7 @@
 Tick-Bridge power-up with the select pins at 00, then 01, 11 and 10, and the gain at each code
 .include ../spice/tickbridge.spice
 .include fixture.spice
-xdut VDD_IP VSS_IP INP INN IBIAS SEL8 SEL32 OUT VREF tickbridge
+xdut VDD_IP VSS_IP INP INN IBIAS SEL8 SEL32 PD CHOP OUT VREF tickbridge
 .param powerup=1 tramp=5u imb=0.002
 .param sel8=0 sel32=0 tsel1=40u sel8_1=0 sel32_1=1 tsel2=65u sel8_2=1 sel32_2=1 tsel3=90u sel8_3=1 sel32_3=0
 

@@ -1,7 +1,7 @@
 Tick-Bridge input-referred noise at gain 32
 .include ../spice/tickbridge.spice
 .include fixture.spice
-xdut VDD_IP VSS_IP INP INN IBIAS SEL8 SEL32 OUT VREF tickbridge
+xdut VDD_IP VSS_IP INP INN IBIAS SEL8 SEL32 PD CHOP OUT VREF tickbridge
 
 .control
 noise v(out,vref) vsig dec 20 10 10k

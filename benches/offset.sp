@@ -1,7 +1,7 @@
 Tick-Bridge input offset, balanced bridge
 .include ../spice/tickbridge.spice
 .include fixture.spice
-xdut VDD_IP VSS_IP INP INN IBIAS SEL8 SEL32 OUT VREF tickbridge
+xdut VDD_IP VSS_IP INP INN IBIAS SEL8 SEL32 PD CHOP OUT VREF tickbridge
 
 .control
 save v(out) v(vref) v(inp) v(inn)

@@ -1,7 +1,7 @@
 Tick-Bridge supply, ground and common-mode transfer at gain 32
 .include ../spice/tickbridge.spice
 .include fixture.spice
-xdut VDD_IP VSS_IP INP INN IBIAS SEL8 SEL32 OUT VREF tickbridge
+xdut VDD_IP VSS_IP INP INN IBIAS SEL8 SEL32 PD CHOP OUT VREF tickbridge
 
 * diffamp op-amp alone as a follower at its working common mode, for its cmrr
 .param vcmop=0.6 accmop=0

@@ -1,7 +1,7 @@
 Tick-Bridge 0.5 V output step and 10 mV common-mode step at gain 32, adc switch in hold
 .include ../spice/tickbridge.spice
 .include fixture.spice
-xdut VDD_IP VSS_IP INP INN IBIAS SEL8 SEL32 OUT VREF tickbridge
+xdut VDD_IP VSS_IP INP INN IBIAS SEL8 SEL32 PD CHOP OUT VREF tickbridge
 .param ck0=0 vsig={-0.25/32} vstep={0.5/32} tstep=2u vcm=10m tcm=1
 
 .control

@@ -1,4 +1,4 @@
-.subckt bias VDD VSS IBIAS VBN_IN IB_DIFF IB_VREF
+.subckt bias VDD VSS IBIAS PD VBN_IN IB_DIFF IB_VREF
 * reference input, two units for the 10 uA of IBIAS
 XM1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -30,4 +30,15 @@ XM10 NV1 VBN_IN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 
 XM11 IB_VREF VCN NV1 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Cw2 IB_DIFF VSS 10f
 Cw3 IB_VREF VSS 10f
+
+* power-down: nmos lines to VSS, pmos lines to VDD, so that every current source of the op-amps
+* has zero gate drive. regular threshold for low leakage in normal operation
+XP1N PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1P PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1 VBN_IN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2 VCN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3 PREF PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS4 IB_DIFF PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS5 IB_VREF PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cw4 PDB VSS 2f
 .ends bias

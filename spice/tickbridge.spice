@@ -1,4 +1,5 @@
 .include bias.spice
+.include chopper.spice
 .include opamp_n.spice
 .include opamp_p.spice
 .include opamp_vref.spice
@@ -6,11 +7,12 @@
 .include vref.spice
 .include diffamp.spice
 
-.subckt tickbridge VDD VSS INP INN IBIAS SEL8 SEL32 OUT VREF
-xbias VDD VSS IBIAS VBN_IN IB_DIFF IB_VREF bias
-xin1 VDD VSS INP FB1 O1 VBN_IN opamp_n
-xin2 VDD VSS INN FB2 O2 VBN_IN opamp_n
+.subckt tickbridge VDD VSS INP INN IBIAS SEL8 SEL32 PD CHOP OUT VREF
+xbias VDD VSS IBIAS PD VBN_IN IB_DIFF IB_VREF bias
+xchop VDD VSS INP INN CHOP IN1 IN2 chopper
+xin1 VDD VSS IN1 FB1 O1 VBN_IN opamp_n
+xin2 VDD VSS IN2 FB2 O2 VBN_IN opamp_n
 xgain VDD VSS O1 O2 FB1 FB2 SEL8 SEL32 gainnet
-xvref VDD VSS IB_VREF VREF VREF vref
+xvref VDD VSS IB_VREF VREF VREF PD vref
 xdiff VDD VSS O1 O2 VREF OUT OUT IB_DIFF diffamp
 .ends tickbridge

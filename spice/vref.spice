@@ -1,7 +1,10 @@
-.subckt vref VDD VSS IB VREF SENSE
+.subckt vref VDD VSS IB VREF SENSE PD
 
 * divider, 400k a side in four 100k segments, narrow since it only sets VREF
-XR1 VDD R1 VSS sky130_fd_pr__res_high_po w=0.69 l=211.21
+* opened at its VDD end in power-down. regular threshold against leakage, about 1 kohm at
+* ss_cold, 0.25 % of a leg, which moves OUT and VREF together
+XPD VDD PD TOP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR1 TOP R1 VSS sky130_fd_pr__res_high_po w=0.69 l=211.21
 XR2 R1 R2 VSS sky130_fd_pr__res_high_po w=0.69 l=211.21
 XR3 R2 R3 VSS sky130_fd_pr__res_high_po w=0.69 l=211.21
 XR4 R3 MID VSS sky130_fd_pr__res_high_po w=0.69 l=211.21

@@ -35,7 +35,7 @@ Vload LOAD 0 dc {{vdd/4}}
 Iref VDD IBIAS 10u
 Rref VDD IBIAS 10meg
 Cref VDD IBIAS 50f
-xbias VDD 0 IBIAS VBN_IN IB_DIFF IB_VREF bias
+xbias VDD 0 IBIAS 0 VBN_IN IB_DIFF IB_VREF bias
 
 * op-amps open loop: Lx closes the dc loop, Cx holds the inverting input at the common mode,
 * and a 0 V source in each input reads the current the op-amp draws
@@ -86,8 +86,8 @@ Iov 0 OV dc 0 ac {{acout}}
 Iref2 VDD IBIAS2 10u
 Rref2 VDD IBIAS2 10meg
 Cref2 VDD IBIAS2 50f
-xbias2 VDD 0 IBIAS2 VBN2 IBD2 IBV2 bias
-xvref VDD 0 IBV2 VREFB VREFB vref
+xbias2 VDD 0 IBIAS2 0 VBN2 IBD2 IBV2 bias
+xvref VDD 0 IBV2 VREFB VREFB 0 vref
 Rlvref VREFB LOAD {load_ohm}
 Clvref VREFB 0 {adc_farad}
 
@@ -173,7 +173,7 @@ MISMATCH = """\
 Vdd VDD 0 {{vdd}}
 Iref VDD IBIAS 10u
 Rref VDD IBIAS 10meg
-xbias VDD 0 IBIAS VBN_IN IB_DIFF IB_VREF bias
+xbias VDD 0 IBIAS 0 VBN_IN IB_DIFF IB_VREF bias
 Vhalf HALF 0 {{vdd/2}}
 Vthird THIRD 0 {{vdd/3}}
 {copies}
@@ -191,7 +191,7 @@ CIRCUIT = """\
 .include "{netlist}"
 {top}
 .include "{fixture}"
-xdut VDD_IP VSS_IP INP INN IBIAS SEL8 SEL32 OUT VREF tickbridge
+xdut VDD_IP VSS_IP INP INN IBIAS SEL8 SEL32 PD CHOP OUT VREF tickbridge
 
 .control
 set num_threads=1

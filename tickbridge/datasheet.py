@@ -606,7 +606,7 @@ def endpoint_deviation(x, y, low, high):
 def nonlinearity_plot(run, corners, source):
     figure, (axis,) = new_figure()
     for index, corner in enumerate(corners):
-        path = run_folder(run, "gain", corner) / "gain32_sweep.raw"
+        path = run_folder(run, "swing", corner) / "gain32_sweep.raw"
         plot = read_plot(path.parent, path.name, ("v(out)", "v(vref)", "v(inp)", "v(inn)"))
         differential, out = plot["v(inp)"] - plot["v(inn)"], plot["v(out)"] - plot["v(vref)"]
         try:
@@ -766,7 +766,7 @@ def build(config_path, run, out):
                for corner in names}
     check_records(records, values)
     tag = f"signoff run {config_path} on commit {commit}" + " with uncommitted changes" * bool(changes)
-    kinds = {bench: bench_netlist(run, bench) for bench in ("psr", "noise", "loop", "step", "gain")}
+    kinds = {bench: bench_netlist(run, bench) for bench in ("psr", "noise", "loop", "step", "swing")}
     figures = [
         ("supply_gain.png", supply_plot(run, names, values, records, limit, f"{tag}, spec/psr and spec/model"),
          "supply gain",
@@ -787,10 +787,10 @@ def build(config_path, run, out):
     figures.append(("step.png", step_plot(run, names, values, f"{tag}, spec/step"), "output step",
                     "A 0.5 V step of OUT - VREF at gain 32 with the ADC switch in hold, with the settling time "
                     f"to 0.1 % (dotted band). Transistors ({kinds['step']}), spec/step/CORNER/step_diff.raw."))
-    figures.append(("nonlinearity.png", nonlinearity_plot(run, names, f"{tag}, spec/gain"), "gain nonlinearity",
+    figures.append(("nonlinearity.png", nonlinearity_plot(run, names, f"{tag}, spec/swing"), "gain nonlinearity",
                     "Gain nonlinearity at gain 32, the deviation of OUT - VREF from the line through its values "
                     "at -0.5 and +0.5 V, with its peak. Transistors "
-                    f"({kinds['gain']}), spec/gain/CORNER/gain32_sweep.raw."))
+                    f"({kinds['swing']}), spec/swing/CORNER/gain32_sweep.raw."))
 
     shown = run.resolve().relative_to(ROOT) if run.resolve().is_relative_to(ROOT) else run.resolve()
     text = document(config_path, corners, lines, report, commit, changes, figures, shown)

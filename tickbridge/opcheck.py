@@ -9,7 +9,12 @@ from pathlib import Path
 LEVELS = (-0.5, 0.0, 0.5)
 GAIN = 32
 KIT_MOS = re.compile(r"sky130_fd_pr__([np])fet_\w+", re.I)
-SWITCHES = re.compile(r"\.xgain\.")
+# switches and their drivers conduct at Vds near zero or are off: the select and chopper gates, the
+# power-down switches of bias and vref and the inverters of both
+SWITCHES = re.compile(r"\.xgain\.|\.xchop\.|\.xbias\.x(s\d|p1[np])\.|\.xvref\.xpd\.")
+# chopper gates by letter, nmos and pmos in parallel: a and b close with CHOP low, c and d with it high
+CHOPPER = re.compile(r"\.xchop\.x([np])([a-d])\.")
+PHASES = {0: "ab", 1: "cd"}
 
 
 def subcircuits(text):
@@ -47,21 +52,34 @@ def top_level(root):
     return "\n".join(line for line in text.split("\n") if not line.lower().startswith(".include"))
 
 
+def chopper_gates(devices):
+    """{gate letter: [device names]} of the chopper's transmission gates."""
+    gates = {}
+    for name, _ in devices:
+        if match := CHOPPER.search(name):
+            gates.setdefault(match[2], []).append(name)
+    return gates
+
+
 def deck(header, netlist, root, devices):
     probes = [f"@{name}[{part}]" for name, _ in devices for part in ("vgs", "vth", "vds", "vdsat")]
+    conductances = [f"@{name}[gds]" for names in chopper_gates(devices).values() for name in names]
     lines = [
         "* operating-point check",
         f'.include "{header}"',
         f'.include "{netlist}"',
         top_level(root),
         f'.include "{root / "benches" / "fixture.spice"}"',
-        "xdut VDD_IP VSS_IP INP INN IBIAS SEL8 SEL32 OUT VREF tickbridge",
+        "xdut VDD_IP VSS_IP INP INN IBIAS SEL8 SEL32 PD CHOP OUT VREF tickbridge",
         ".control",
     ]
     for index, level in enumerate(LEVELS):
         lines += [f"alterparam vsig={level / GAIN}", "reset", "op", f"echo opcheck level {index}"]
         lines += [f"print {probe}" for probe in probes]
         lines += ["print v(out)-v(vref)"]
+    for chop in PHASES:
+        lines += [f"alterparam vsig=0", f"alterparam chop={chop}", "reset", "op", f"echo opcheck chop {chop}"]
+        lines += [f"print {probe}" for probe in conductances]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -70,20 +88,35 @@ def parse(text, devices):
     """{level index: {probe: value}}; every probe must be printed once at every level."""
     values, level = {}, None
     for line in text.split("\n"):
-        if match := re.match(r"opcheck level (\d+)", line):
-            level = int(match[1])
+        if match := re.match(r"opcheck (level|chop) (\d+)", line):
+            level = (match[1], int(match[2]))
             values[level] = {}
         elif level is not None and (match := re.match(r"\s*(@\S+|v\(out\)-v\(vref\))\s*=\s*(\S+)", line)):
             values[level][match[1].lower()] = float(match[2])
     wanted = [f"@{name}[{part}]" for name, _ in devices for part in ("vgs", "vth", "vds", "vdsat")]
     for index in range(len(LEVELS)):
-        missing = [probe for probe in wanted if probe not in values.get(index, {})]
+        missing = [probe for probe in wanted if probe not in values.get(("level", index), {})]
         if missing:
             raise SystemExit(f"opcheck: level {index} lacks {len(missing)} values, first {missing[0]}")
-    return values
+    gates = chopper_gates(devices)
+    for chop in PHASES:
+        missing = [name for names in gates.values() for name in names if f"@{name}[gds]" not in values.get(("chop", chop), {})]
+        if missing:
+            raise SystemExit(f"opcheck: CHOP {chop} lacks the conductance of {missing[0]}")
+    return {index: values[("level", index)] for index in range(len(LEVELS))}, \
+        {chop: values[("chop", chop)] for chop in PHASES}
 
 
-def report(values, devices):
+def chopper_resistance(conductances, devices):
+    """On resistance of each closed chopper gate, nmos and pmos in parallel, in each CHOP phase."""
+    gates = chopper_gates(devices)
+    if sorted(gates) != list("abcd") or any(len(names) != 2 for names in gates.values()):
+        raise SystemExit(f"opcheck: the chopper's gates were not found as four nmos and pmos pairs ({sorted(gates)})")
+    return {(chop, gate): 1 / sum(conductances[chop][f"@{name}[gds]"] for name in gates[gate])
+            for chop, closed in PHASES.items() for gate in closed}
+
+
+def report(values, conductances, devices):
     worst = {}
     print(f"{'device':48s}" + "".join(f"  vov@{level:+.1f}  vdsm@{level:+.1f}" for level in LEVELS))
     for name, kind in devices:
@@ -102,6 +135,10 @@ def report(values, devices):
     name = min(worst, key=worst.get)
     print(f"worst saturation margin: {name[2:].split('.msky130')[0]}")
     print(f"opcheck_worst_vds_margin_mv = {worst[name] * 1e3:.1f}")
+    resistance = chopper_resistance(conductances, devices)
+    for (chop, gate), ohm in resistance.items():
+        print(f"chopper_ron_{gate}_ohm = {ohm:.1f}")
+    print(f"chopper_ron_max_ohm = {max(resistance.values()):.1f}")
 
 
 def main():
@@ -117,7 +154,7 @@ def main():
     (folder / "opcheck.log").write_text(done.stdout + done.stderr)
     if done.returncode or re.search(r"(?m)^\s*(Error|error:)", done.stdout + done.stderr):
         raise SystemExit(f"opcheck: ngspice failed, see {folder / 'opcheck.log'}")
-    report(parse(done.stdout, devices), devices)
+    report(*parse(done.stdout, devices), devices)
 
 
 if __name__ == "__main__":

@@ -69,7 +69,7 @@ def psr():
     show("cmrr_diff_opamp_1k_db", measure.psrr_db(at(follower, error, 1e3), at(follower, follower["v(cmi)"], 1e3)))
 
 
-def gain():
+def swing():
     sweep = load("gain32_sweep.raw")
     out = sweep["v(out)"] - sweep["v(vref)"]
     differential = sweep["v(inp)"] - sweep["v(inn)"]
@@ -82,7 +82,7 @@ def gain():
     while high < len(out) - 1 and inside[high + 1]:
         high += 1
     if low == 0 or high == len(out) - 1:
-        raise SystemExit("gain: the sweep does not reach the end of the linear range")
+        raise SystemExit("swing: the sweep does not reach the end of the linear range")
     show("swing_low_v", out[low])
     show("swing_high_v", out[high])
 
@@ -258,7 +258,7 @@ def modes():
     show("recover_us", max(recoveries), 4)
 
 
-BENCHES = {"psr": psr, "gain": gain, "loop": loop, "step": step, "main": main_function, "modes": modes,
+BENCHES = {"psr": psr, "swing": swing, "loop": loop, "step": step, "main": main_function, "modes": modes,
            "diffamp_loop": diffamp_loop, "slew": slew}
 
 if __name__ == "__main__":
