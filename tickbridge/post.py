@@ -52,6 +52,11 @@ def psr():
     show("psrr_1k_db", measure.psrr_db(at(supply, out / ripple, 1e3), at(signal, gain, 1e3)))
     show("psrr_1m_db", measure.psrr_db(at(supply, out / ripple, 1e6), at(signal, gain, 1e6)))
 
+    # chopper path: the bridge's common-mode ripple turned differential between the pins and the
+    # pair's gates, by the gates' difference and the pairs' input capacitance, times the signal gain
+    added = (supply["v(xdut.in1)"] - supply["v(xdut.in2)"]) - (supply["v(inp)"] - supply["v(inn)"])
+    show("chopper_path_1m_db", measure.db(at(supply, added / ripple, 1e6) * at(signal, gain, 1e6)))
+
     ground = load("psr_ground.raw")
     bounce = (ground["v(out)"] - ground["v(vref)"]) / ground["v(vss_ip)"]
     show("gain_vss_1m_db", measure.db(at(ground, bounce, 1e6)))
