@@ -46,6 +46,7 @@ def parameters(**opamps):
         gain_network={"ratio_32": 32.0, "ratio_8": 8.0, "string_ohm": 80e3, "gate_32_ohm": 500.0,
                       "gate_8_ohm": 500.0},
         diffamp_segment_ohm=25e3,
+        chopper_ohm=250.0,
         temperature_c=26.85,
     )
 
@@ -167,6 +168,105 @@ def test_input_pair_noise_adds_in_power_and_resistors_by_gain():
     assert sources["diffamp_opamp"][0] == pytest.approx((3 * 10e-9) ** 2 / 32 ** 2)
 
 
+def test_chopper_gates_add_their_thermal_noise():
+    params = parameters()
+    params.chopper_ohm = 1e3
+    sources = model.noise_sources(params, 32)
+    # two closed gates in series with the inputs, referred to the input as they are
+    assert sources["chopper"][0] == pytest.approx(2 * KT4_300K_1K)
+    before = model.evaluate(params).noise_rms
+    params.chopper_ohm = 4e3
+    after = model.evaluate(params).noise_rms
+    assert after ** 2 - before ** 2 == pytest.approx(6 * KT4_300K_1K * (10e3 - 10), rel=1e-6)
+
+
+# chopped noise
+
+NOISE_GRID = np.logspace(1, 5, 81)
+
+
+def band_of_squares(interval, sign):
+    """Integral of sin^2 (sign -1) or cos^2 (sign +1) of pi f T over 10 Hz to 10 kHz."""
+    low, high = model.NOISE_BAND
+    swing = (math.sin(2 * math.pi * interval * high) - math.sin(2 * math.pi * interval * low)) / (4 * math.pi * interval)
+    return (high - low) / 2 + sign * swing
+
+
+def cin(x):
+    """Integral of (1 - cos t)/t from 0 to x, by its series."""
+    return sum((-1) ** (k + 1) * x ** (2 * k) / (2 * k * math.factorial(2 * k)) for k in range(1, 30))
+
+
+def chopped_rms(name, power, interval=model.CHOP_INTERVAL):
+    chopped = model.chopped_noise_sources({name: power}, NOISE_GRID, interval)
+    return model.integrate(NOISE_GRID, np.sqrt(chopped[name]), *model.NOISE_BAND)
+
+
+def test_white_noise_behind_the_swap():
+    rms = chopped_rms("in1_and_in2", np.full(81, 1e-16))
+    # 0.349 uVrms against 1.0 in the normal mode, since the band ends at half the chop rate
+    assert rms == pytest.approx(math.sqrt(1e-16 * band_of_squares(20e-6, -1)), rel=2e-3)
+    assert rms == pytest.approx(0.3487e-6, rel=2e-3)
+
+
+def test_flicker_noise_behind_the_swap_is_removed_below_the_chop_rate():
+    power = 1e-14 / NOISE_GRID
+    chopped = model.chopped_noise_sources({"in1_and_in2": power}, NOISE_GRID, 20e-6)["in1_and_in2"]
+    # (pi f T)^2 of the power at 100 Hz, 4e-5
+    at_100 = np.searchsorted(NOISE_GRID, 100.0)
+    assert chopped[at_100] / power[at_100] == pytest.approx((math.pi * 100 * 20e-6) ** 2, rel=1e-3)
+    # K/2 (Cin(2 pi T f2) - Cin(2 pi T f1)), 0.043 uVrms against 0.263 unchopped
+    expected = math.sqrt(1e-14 / 2 * (cin(2 * math.pi * 20e-6 * 10e3) - cin(2 * math.pi * 20e-6 * 10)))
+    assert chopped_rms("in1_and_in2", power) == pytest.approx(expected, rel=2e-3)
+    assert chopped_rms("in1_and_in2", power) < 0.2 * model.integrate(NOISE_GRID, np.sqrt(power), *model.NOISE_BAND)
+
+
+def test_source_ahead_of_the_swap_is_kept():
+    rms = chopped_rms("chopper", np.full(81, 1e-16))
+    assert rms == pytest.approx(math.sqrt(1e-16 * band_of_squares(20e-6, +1)), rel=2e-3)
+    assert rms == pytest.approx(0.9367e-6, rel=2e-3)
+    # far below the chop rate the gates' noise passes whole
+    chopped = model.chopped_noise_sources({"chopper": np.full(81, 1e-16)}, NOISE_GRID)["chopper"]
+    assert chopped[0] == pytest.approx(1e-16, rel=1e-6)
+
+
+def test_longer_chop_interval_keeps_more_behind_and_less_ahead():
+    white = np.full(81, 1e-16)
+    for name, sign, moves in (("in1_and_in2", -1, "up"), ("chopper", +1, "down")):
+        short, long = chopped_rms(name, white, 20e-6), chopped_rms(name, white, 40e-6)
+        assert long == pytest.approx(math.sqrt(1e-16 * band_of_squares(40e-6, sign)), rel=2e-3)
+        assert (long > 1.2 * short) if moves == "up" else (long < 0.95 * short)
+
+
+def test_model_places_the_chopper_ahead_and_the_rest_behind():
+    params = parameters()
+    result = model.evaluate(params, 32)
+    at_10 = {name: power[0] for name, power in result.noise_sources.items()}
+    ahead = at_10.pop("chopper")
+    behind = sum(at_10.values())
+    expected = math.sqrt(behind * band_of_squares(20e-6, -1) + ahead * band_of_squares(20e-6, +1))
+    assert result.chopped_noise_rms == pytest.approx(expected, rel=2e-3)
+    assert model.figures(result)["chopped_noise_uvrms"] == pytest.approx(expected * 1e6, rel=2e-3)
+
+
+def test_chopped_mode_leaves_the_normal_mode_alone():
+    params = parameters(**{"in": ideal_opamp(one_pole(1e4, 100.0))})
+    reference = model.evaluate(params, 32)
+    params.chopper_ohm = 900.0
+    for result in (model.evaluate(params, 32), model.evaluate(params, 32, chop_interval=40e-6)):
+        assert result.gain_errors["input_pair_loop"] == pytest.approx(-32 / (1e4 + 32), rel=1e-3)
+        assert abs(model.at(FREQUENCY, result.supply_gain, 1e6)) == pytest.approx(3 / (3 + 1e6), rel=1e-6)
+        assert result.gain_error == reference.gain_error
+        assert np.array_equal(result.supply_gain, reference.supply_gain)
+        assert model.figures(result)["gain_error_pct"] == model.figures(reference)["gain_error_pct"]
+
+
+@pytest.mark.parametrize("interval", [0.0, -20e-6, float("nan")])
+def test_chop_interval_must_be_positive(interval):
+    with pytest.raises(model.ModelError, match="chop interval"):
+        model.evaluate(parameters(), 32, chop_interval=interval)
+
+
 # offset
 
 def test_offset_of_alike_input_amplifiers_cancels_and_spreads_add():
@@ -216,6 +316,15 @@ def test_garbled_parameter_file_fails(saved, damage):
             data["opamps"]["vref"]["output"]["supply"].pop()
         saved.write_text(json.dumps(data))
     with pytest.raises(model.ModelError):
+        model.load(saved)
+
+
+def test_parameter_file_without_chopper_resistance_fails(saved):
+    data = json.loads(saved.read_text())
+    assert model.load(saved).chopper_ohm == 250.0
+    del data["chopper_ohm"]
+    saved.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError, match="chopper_ohm"):
         model.load(saved)
 
 
@@ -281,6 +390,9 @@ def test_budget_prints_each_corner_of_a_process(project, capsys):
     printed = capsys.readouterr().out
     assert "corner ss_cold" in printed and "corner ss_hot" in printed and "corner tt" not in printed
     assert "the last signoff run" in printed
+    assert "estimate from .noise" in printed
+    chopper = next(row for row in printed.split("\n") if row.strip().startswith("chopper"))
+    assert "ahead of the swap" in chopper
 
 
 def test_budget_rejects_unknown_corner(project, capsys):

@@ -112,13 +112,21 @@ def report(result, path, source):
         line(name.replace("_", " "), f"{part['systematic_v'] * 1e6:+.1f}, {part['sigma_v'] * 1e6:.1f}", "uV")
     total = (abs(result.offset_v) + 3 * result.offset_sigma_v) * 1e3
     line("|mean| + 3 sigma", f"{total:.2f}", "mV", f"limit {OFFSET_LIMIT_MV:g} mV (stretch)")
+    line("chopped, (D0 - D1)/2", "0", "uV", "zero by construction: the swap reverses the signal, not the offsets")
 
-    print(" input noise, 10 Hz to 10 kHz")
+    print(" input noise, 10 Hz to 10 kHz, normal and chopped")
+    line("", "normal chopped", "")
     frequency = result.noise_frequency_hz
     for name, power in result.noise_sources.items():
-        rms = model.integrate(frequency, np.sqrt(power), *model.NOISE_BAND)
-        line(name.replace("_", " "), f"{rms * 1e6:.2f}", "uVrms")
-    line("total (root sum of squares)", f"{result.noise_rms * 1e6:.2f}", "uVrms", f"limit {NOISE_LIMIT_UV:g} uVrms")
+        normal = model.integrate(frequency, np.sqrt(power), *model.NOISE_BAND)
+        chopped = model.integrate(frequency, np.sqrt(result.chopped_noise_sources[name]), *model.NOISE_BAND)
+        place = "ahead of the swap, cos^2" if name in model.AHEAD_OF_SWAP else "behind the swap, sin^2"
+        line(name.replace("_", " "), f"{normal * 1e6:6.2f} {chopped * 1e6:7.3f}", "uVrms", place)
+    line("total (root sum of squares)", f"{result.noise_rms * 1e6:6.2f} {result.chopped_noise_rms * 1e6:7.3f}",
+         "uVrms", f"limit {NOISE_LIMIT_UV:g} uVrms (normal)")
+    print(f"  chopped: (D0 - D1)/2 with D0 and D1 T = {result.chop_interval_s * 1e6:g} us apart, each source weighted by")
+    print("  sin^2(pi f T) behind the swap or cos^2(pi f T) ahead of it. An estimate from .noise, since")
+    print("  ngspice's devices are silent in transient.")
 
     print(" supply gain at 1 MHz, (OUT - VREF)/VDD, paths added in phase")
     for name, path_gain in result.supply_paths.items():

@@ -103,6 +103,10 @@ xgt8 VDD 0 GMID GMID GT8 GT8B 0 0 gainnet
 Igt32 0 GT32 1u
 Igt8 0 GT8 1u
 
+* spare chopper at mid-supply, CHOP low, 1 uA through its closed INP to IN1 gate
+xchr VDD 0 GMID GMID 0 CR1 CR2 chopper
+Icr 0 CR1 1u
+
 * one segment of the difference amplifier's resistors
 Vseg SEGA 0 0.1
 XRseg SEGA 0 0 sky130_fd_pr__res_high_po w=1.41 l=107.34
@@ -119,6 +123,7 @@ let feedback_8 = (v(ge1) - v(ge2))/0.02
 let string_ohm = -0.04/i(vgo1)
 let gate_32_ohm = (v(gt32) - v(xgt32.a32))/1u
 let gate_8_ohm = (v(gt8) - v(xgt8.a8))/1u
+let chopper_ohm = (v(cr1) - v(gmid))/1u
 let segment_ohm = 0.1/(-i(vseg))
 print {names}
 save v(oin) v(od) v(ov) v(oim) i(vipin) i(vinin) i(vipd) i(vind) i(vipv) i(vinv) v(xvref.mid) v(vrefb) v(vdd)
@@ -250,7 +255,7 @@ def run(folder, name, text):
 
 
 OPERATING_POINT = ("offset_in", "offset_diff", "offset_vref", "feedback_32", "feedback_8", "string_ohm",
-                   "gate_32_ohm", "gate_8_ohm", "segment_ohm")
+                   "gate_32_ohm", "gate_8_ohm", "segment_ohm", "chopper_ohm")
 PRINTED = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -320,6 +325,7 @@ def parameters(folder, stdout, corner, spread):
                       "string_ohm": op["string_ohm"], "gate_32_ohm": op["gate_32_ohm"],
                       "gate_8_ohm": op["gate_8_ohm"]},
         diffamp_segment_ohm=op["segment_ohm"],
+        chopper_ohm=op["chopper_ohm"],
         temperature_c=float(os.environ.get("SIGNOFF_TEMP", "27")),
     )
 
@@ -351,6 +357,8 @@ def main():
     model_1m = measure.db(measure.gain_at(params.frequency_hz, result.supply_gain, RIPPLE))
     for name, value in model.figures(result).items():
         print(f"{name} = {value:.5g}")
+    print(f"chopped_noise_uvrms is an estimate from .noise, since ngspice's devices are silent in transient: "
+          f"each source weighted by its transfer to (D0 - D1)/2 with D0 and D1 {model.CHOP_INTERVAL * 1e6:g} us apart")
     print(f"transistor_supply_gain_1m_db = {measured_1m:.5g}")
     print(f"supply_gain_1m_db = {model_1m:.5g}")
     print(f"supply_gain_1m_delta_db = {abs(model_1m - measured_1m):.4g}")

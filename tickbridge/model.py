@@ -5,6 +5,10 @@ current drawn by each input are Gp vp + Gn vn + S vdd, with Gp per volt on the n
 input, Gn per volt on the inverting one and S per volt of supply ripple, complex over
 frequency and taken with the next stage as load. The resistor networks are ideal ratios whose
 values come from the same block simulations.
+
+The chopped mode takes D0 with CHOP low and D1 with CHOP high, CHOP_INTERVAL apart, and reads
+(D0 - D1)/2 as G (INP - INN). Its noise is an estimate from .noise, since ngspice's devices are
+silent in transient.
 """
 
 import json
@@ -17,6 +21,8 @@ from . import measure
 
 BOLTZMANN = 1.380649e-23
 BRIDGE_COMMON = 0.5
+# time between D0 and D1, the t_chop budget, so CHOP can toggle at up to 25 kHz
+CHOP_INTERVAL = 20e-6
 GAINS = (8, 32)
 NOISE_BAND = (10.0, 10e3)
 OPAMPS = ("in", "diff", "vref")
@@ -25,6 +31,8 @@ RUNS = ("differential", "common", "supply")
 OPAMP_KEYS = (*PORTS, "output_impedance", "load_ohm", "load_farad", "differential_loaded", "offset_v",
               "offset_sigma_v", "noise_frequency_hz", "noise_v")
 NETWORK_KEYS = ("ratio_32", "ratio_8", "string_ohm", "gate_32_ohm", "gate_8_ohm")
+# noise sources that the chopper reverses with the signal; every other one sits behind it
+AHEAD_OF_SWAP = ("chopper",)
 
 
 class ModelError(ValueError):
@@ -39,6 +47,7 @@ class Parameters:
     divider: np.ndarray
     gain_network: dict
     diffamp_segment_ohm: float
+    chopper_ohm: float
     temperature_c: float
 
 
@@ -58,6 +67,10 @@ class Result:
     noise_sources: dict
     noise_density: np.ndarray
     noise_rms: float
+    chop_interval_s: float
+    chopped_noise_sources: dict
+    chopped_noise_density: np.ndarray
+    chopped_noise_rms: float
 
 
 # op-amp ports
@@ -179,7 +192,9 @@ def offsets(params, gain):
 
     in1 and in2 are alike, so their systematic offsets cancel and their spreads add. The
     difference amplifier's op-amp has a noise gain of 3. The VREF buffer moves OUT and VREF
-    together.
+    together. These are the normal mode's. In the chopped mode every one of them is zero by
+    construction, because the swap reverses the signal and not the offsets, so (D0 - D1)/2
+    holds none of them.
     """
     amps = params.opamps
     return {
@@ -212,6 +227,7 @@ def noise_sources(params, gain):
 
     ones = np.ones_like(frequency)
     return {
+        "chopper": 2 * thermal(params.chopper_ohm, temperature) * ones,
         "in1_and_in2": 2 * on_sweep("in") ** 2,
         "gates": 2 * thermal(network[f"gate_{gain}_ohm"], temperature) * ones,
         "string_shunt": thermal(shunt, temperature) * ones,
@@ -219,6 +235,25 @@ def noise_sources(params, gain):
         "diffamp_opamp": (3 * on_sweep("diff")) ** 2 / ratio ** 2,
         "diffamp_resistors": 6 * thermal(segment_pair, temperature) * ones / ratio ** 2,
     }
+
+
+def chop_transfer(frequency, interval, ahead):
+    """Power transfer of a source's density to (D0 - D1)/2, with D0 and D1 interval apart.
+
+    A source behind the swap reaches it as (n(t) - n(t + T))/2, so |1 - exp(j 2 pi f T)|^2/4
+    is sin^2(pi f T). One ahead of the swap is reversed with the signal and reaches it as
+    (s(t) + s(t + T))/2, cos^2(pi f T).
+    """
+    phase = np.pi * np.asarray(frequency, dtype=float) * interval
+    return np.cos(phase) ** 2 if ahead else np.sin(phase) ** 2
+
+
+def chopped_noise_sources(sources, frequency, interval=CHOP_INTERVAL):
+    """Each source's density in (D0 - D1)/2, weighted by its transfer; an estimate from .noise."""
+    if not interval > 0:
+        raise ModelError(f"chop interval {interval} s must be above zero")
+    return {name: power * chop_transfer(frequency, interval, name in AHEAD_OF_SWAP)
+            for name, power in sources.items()}
 
 
 def integrate(frequency, density, low, high):
@@ -231,7 +266,7 @@ def integrate(frequency, density, low, high):
 
 # whole model
 
-def evaluate(params, gain=32):
+def evaluate(params, gain=32, chop_interval=CHOP_INTERVAL):
     if gain not in GAINS:
         raise ModelError(f"gain {gain} is not one of {GAINS}")
     paths = supply_paths(params)
@@ -240,6 +275,8 @@ def evaluate(params, gain=32):
     sources = noise_sources(params, gain)
     density = np.sqrt(sum(sources.values()))
     noise_frequency = np.asarray(params.opamps["in"]["noise_frequency_hz"], dtype=float)
+    chopped = chopped_noise_sources(sources, noise_frequency, chop_interval)
+    chopped_density = np.sqrt(sum(chopped.values()))
     return Result(
         corner=params.corner,
         gain=gain,
@@ -255,6 +292,10 @@ def evaluate(params, gain=32):
         noise_sources=sources,
         noise_density=density,
         noise_rms=integrate(noise_frequency, density, *NOISE_BAND),
+        chop_interval_s=float(chop_interval),
+        chopped_noise_sources=chopped,
+        chopped_noise_density=chopped_density,
+        chopped_noise_rms=integrate(noise_frequency, chopped_density, *NOISE_BAND),
     )
 
 
@@ -279,6 +320,7 @@ def figures(result):
         "offset_vos_in_mv": (abs(result.offset_v) + 3 * result.offset_sigma_v) * 1e3,
         "noise_uvrms": result.noise_rms * 1e6,
         "noise_1khz_nv": float(np.interp(3.0, np.log10(result.noise_frequency_hz), result.noise_density)) * 1e9,
+        "chopped_noise_uvrms": result.chopped_noise_rms * 1e6,
     }
 
 
@@ -311,6 +353,7 @@ def save(params, path):
         "divider": _complex_list(params.divider),
         "gain_network": {key: float(params.gain_network[key]) for key in NETWORK_KEYS},
         "diffamp_segment_ohm": float(params.diffamp_segment_ohm),
+        "chopper_ohm": float(params.chopper_ohm),
     }
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
@@ -381,13 +424,15 @@ def load(path):
             divider=_read_complex(data["divider"], length, "divider"),
             gain_network=network,
             diffamp_segment_ohm=_scalar(data["diffamp_segment_ohm"], "diffamp_segment_ohm"),
+            chopper_ohm=_scalar(data["chopper_ohm"], "chopper_ohm"),
             temperature_c=_scalar(data["temperature_c"], "temperature_c"),
         )
     except KeyError as error:
         raise ModelError(f"{path}: no {error.args[0]} in the parameters") from None
     except (TypeError, ValueError) as error:
         raise ModelError(f"{path}: {error}") from None
-    values = [params.frequency_hz, params.divider, *params.gain_network.values(), params.diffamp_segment_ohm]
+    values = [params.frequency_hz, params.divider, *params.gain_network.values(), params.diffamp_segment_ohm,
+              params.chopper_ohm]
     for opamp in opamps.values():
         values += [opamp[port_name][run] for port_name in PORTS for run in RUNS]
         values += [opamp["output_impedance"], opamp["load_ohm"], opamp["load_farad"]]
