@@ -220,3 +220,61 @@ difference amplifier and every other block from its schematic, unless a row name
        ff_hot.
      - ``make crossings`` at commit 3b6cb18: 57.4 mV at sf_1v62_cold. ``signoff run
        signoff/tickbridge.toml`` at commit 8b43734: pm_vref 62.9 degrees at ff_hot.
+
+Review of the second release
+----------------------------
+
+The plan's second release (power-down, the chopped input and every block drawn) was read against
+the landed circuit before the modes were built. Figures in this table come from ``signoff run
+signoff/tickbridge.toml`` at commit 9e6ccba (SIGNOFF PASS), which holds the PD and CHOP pins, the
+chopper and the power-down switches, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - The loop bench breaks in1 and in2 between each op-amp output and its string end. A flat
+       extraction of the input stage joins them, so the bench would keep simulating the
+       schematics of opamp_n and gainnet while the phase-margin rows claim the extraction.
+     - blocks pm_in1, pm_in2 and the input stage's own rows on its extraction
+     - The input stage is drawn as one cell (inamp) that brings each op-amp output and each
+       string end out as pins of their own, joined in the top level. Only bias, inamp, vref and
+       diffamp become cells of the front end.
+     - Not built yet. It belongs to the drawing of every block and stands on signoff/pending
+       under inamp.
+   * - S2
+     - Half the ripple reaches INP and INN as common mode and charges each pair's input
+       capacitance through 500 Ohm and a chopper gate. 1 kOhm gates would leave about 300 Ohm
+       between the two paths at 3 sigma and about -41 dB at OUT - VREF.
+     - risks the 1 MHz supply rows with mismatch and the chopped supply row
+     - Gates of 40 um (nfet_01v8_lvt and pfet_01v8_lvt in parallel) for about 270 Ohm at
+       ss_cold. The path is budgeted at -55 dB over mismatch, and opcheck prints the on
+       resistance of every closed gate.
+     - psr prints chopper_path_1m_db in the 40 mismatch samples of supply_gain_1m_mismatch:
+       -75.1 dB worst (ss_cold sample 10) against the row of -55 dB. chopper_gate_resistance:
+       266 Ohm worst (ss_cold) against 1 kOhm.
+   * - S4
+     - The headroom row excepted only the select gates. The chopper gates, the PD switches and
+       their inverters conduct at Vds near zero or are off, so the row would read about
+       -0.45 V.
+     - blocks the headroom row
+     - opcheck excepts those devices by name and holds the chopper gates to their own row of
+       on resistance.
+     - opcheck at every corner: headroom 65.2 mV worst (fs_1v98_hot) against 50 mV.
+   * - G1
+     - The gain bench's swing sweep (161 DC points from -40 to +40 mV, OUT into both rails) ran
+       in each of the 40 mismatch samples of gain_error_mismatch, which read only the two-point
+       gain.
+     - CI time
+     - The swing and nonlinearity sweep moved to a bench of its own (swing), run at the five
+       corners only, which prints the same figures.
+     - Two runs of ``make signoff`` in clean clones with nothing else running on 8 cores:
+       12 min 13 s wall and 93 CPU minutes at commit 52f8abe, 5 min 16 s wall and 35 CPU
+       minutes at commit 9e6ccba. The gain bench's 45 runs took 74.1 CPU minutes before and
+       2.6 after, and the swing bench's 5 runs take 6.6.

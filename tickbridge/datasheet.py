@@ -72,7 +72,11 @@ NAMES = {
     "model_agreement": "Model minus transistors, supply gain at 1 MHz, magnitude",
     "model_supply_gain_1m": "Supply gain at 1 MHz from the model",
     "offset": "Input offset before trim, mean and 3 sigma",
-    "headroom": "Least Vds - Vdsat, select gates excepted",
+    "headroom": "Least Vds - Vdsat, switches excepted",
+    "swing_high": "Highest OUT - VREF within 1 % of the small-signal gain",
+    "swing_low": "Lowest OUT - VREF within 1 % of the small-signal gain",
+    "chopper_gate_resistance": "On resistance of each closed chopper gate",
+    "chopper_path_1m_mismatch": "Chopper path at 1 MHz over mismatch, (OUT - VREF) / VDD",
 }
 
 DIAGRAM = """\
@@ -91,6 +95,8 @@ PINS = (
     ("IBIAS", "input", "10 uA sunk by the front end from the SoC reference"),
     ("SEL32", "input", "gain select, 1.8 V CMOS, high for gain 32"),
     ("SEL8", "input", "not decoded, because SEL32 takes priority"),
+    ("PD", "input", "power-down, 1.8 V CMOS, high turns every current of the front end off"),
+    ("CHOP", "input", "input polarity, 1.8 V CMOS, low passes INP to in1 and INN to in2, high swaps them"),
     ("OUT", "output", "VREF + gain (INP - INN), load at most one sampling switch and 2 pF"),
     ("VREF", "output", "VDD/2, filtered, the ADC mid-scale, load at most one sampling switch and 2 pF "
                        "with no external decoupling"),
@@ -113,11 +119,27 @@ DESIGN = (
     "the VREF buffer use an op-amp with a pfet_01v8_lvt input pair and an NMOS second stage, so their Miller "
     "capacitors couple to ground and not to VDD. Every op-amp is a two-stage Miller design with a nulling "
     "resistor and a cap_mim_m3_1 capacitor. The VREF divider is two 400 kOhm halves of res_high_po, "
-    "filtered by 8 pF, and every current derives from IBIAS.",
+    "filtered by 8 pF, and every current derives from IBIAS. A chopper of four transmission gates sits "
+    "between the input pins and in1 and in2, and power-down switches in the bias block and the VREF "
+    "divider turn the front end off.",
 
     "diffamp, with its op-amp, Miller network and gain resistors, is drawn by layout/diffamp.py and "
     "extracted by Magic (capacitance only). Every testbench of the front end simulates diffamp from that "
     "extraction and the other blocks from their schematics, with junction areas and estimated wire loads.",
+)
+
+
+MODES = (
+    "PD high turns every current of the front end off. The bias block pulls its NMOS lines to VSS and its "
+    "PMOS lines to VDD, and the VREF divider is opened at its VDD end. OUT and VREF are not driven in "
+    "power-down, so the ADC must not sample them, and the SoC's reference is expected to be off. After PD "
+    "falls, OUT - VREF settles within the wake-up time given in the electrical characteristics.",
+
+    "CHOP swaps INP and INN ahead of in1 and in2 (global chop). With D0 an ADC sample taken with CHOP low "
+    "and D1 one taken with CHOP high, (D0 - D1)/2 is the gain times INP - INN and the offsets of every "
+    "op-amp cancel, while (D0 + D1)/2 is the offset itself. The SoC toggles CHOP, waits t_chop, takes its "
+    "sample, and spaces D0 and D1 by a whole number of ripple periods by timing both from the clock that "
+    "makes the ripple, so that the ripple cancels in the difference as well.",
 )
 
 
@@ -688,6 +710,9 @@ def document(config_path, corners, lines, report, commit, changes, figures, run)
                            "of the gain network. Codes are written SEL8 first. The gain error at each code is a "
                            "row of the electrical characteristics."))
     parts.append(list_table(("code", "SEL8", "SEL32", "gain"), CODES, (10, 10, 10, 10)))
+
+    parts.append(heading("Power-down and chopped input", "-"))
+    parts.extend(paragraph(text) for text in MODES)
 
     parts.append(heading("Corners", "-"))
     parts.append(paragraph("Every row holds at each corner below unless it names its own. Mismatch rows run "

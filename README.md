@@ -45,8 +45,42 @@ estimated wire loads.
 | IBIAS | input | 10 uA sunk by the IP from the SoC reference |
 | SEL32 | input | gain select, 1.8 V CMOS: high gives 32, low gives 8 |
 | SEL8 | input | not decoded, since SEL32 takes priority: codes 00 and 10 (SEL8, SEL32) give 8, codes 01 and 11 give 32 |
+| PD | input | power-down, 1.8 V CMOS: high turns every current of the IP off |
+| CHOP | input | input polarity, 1.8 V CMOS: low passes INP to in1 and INN to in2, high swaps them |
 | OUT | output | VREF + gain (INP - INN); load at most one sampling switch and 2 pF |
 | VREF | output | VDD/2, filtered, the ADC mid-scale; load at most one sampling switch and 2 pF, with no external decoupling |
+
+The subcircuit tickbridge takes its ports in the order VDD VSS INP INN IBIAS SEL8 SEL32 PD CHOP
+OUT VREF.
+
+## Power-down
+
+PD high turns every current of the IP off. The bias block pulls its NMOS lines (VBN_IN, VCN) to
+VSS and its PMOS lines (PREF, IB_DIFF, IB_VREF) to VDD, so that every current source of every
+op-amp has zero gate drive, and the VREF divider is opened at its VDD end by a pfet_01v8 switch.
+OUT and VREF are not driven in power-down, so the ADC must not sample them. The SoC's 10 uA
+reference is expected to be off in power-down. With it on, its current flows to VSS through the
+IP and is not counted as the IP's own. After PD falls, OUT - VREF is within 0.1 % of its value
+in the wake-up time of the results table, which the VREF filter and the bias line filters set.
+
+## Chopped input
+
+CHOP swaps the inputs ahead of in1 and in2 through four transmission gates (the chopper block),
+so the SoC can remove the offset of every op-amp by global chop. With D0 an ADC sample taken with
+CHOP low and D1 one taken with CHOP high, (D0 - D1)/2 is the gain times INP - INN, and
+(D0 + D1)/2 is the offset. The SoC's sequence is:
+
+1. Set CHOP low, wait t_chop, and take D0.
+2. Set CHOP high, wait t_chop, and take D1.
+3. Space D0 and D1 by a whole number of ripple periods, by timing CHOP and the ADC from the clock
+   that makes the ripple, so that the ripple drops out of D0 - D1.
+
+Each toggle steps OUT - VREF by twice the signal, up to 1 V at full scale, and t_chop is the
+settling of that step to 0.01 %. With a timing that is not locked to the ripple, the ripple stays
+in each pair and averages down over many pairs, and the chopped supply gain of the results table
+applies. The gates are 40 um wide, for about 270 Ohm at ss_cold, so that the difference between
+the two conducting paths turns little of the bridge's common-mode ripple into a differential
+input.
 
 ## Results
 
@@ -201,7 +235,7 @@ tickbridge/rawfile.py raises RawFileError on every one of these, and the tests h
 
 | folder | contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block (bias, opamp_n, opamp_p, opamp_vref, gainnet, vref, diffamp) and the top level tickbridge |
+| spice/ | one hand-written subcircuit a block (bias, chopper, opamp_n, opamp_p, opamp_vref, gainnet, vref, diffamp) and the top level tickbridge |
 | layout/ | diffamp.py, which places and wires the diffamp units in klayout.db, units.tcl, which makes the unit devices with the kit's Magic generators, and plot.py, which draws doc/diffamp_layout.png |
 | benches/ | ngspice decks psr, gain, noise, loop, step, slew, idd, main, offset and modes, the bench fixture they share, and diffamp_loop, the loop of the drawn diffamp alone |
 | tickbridge/ | measurement code (raw-file reader, loop gain, settling, slew, sine fit, the post scripts of the benches, the bench table and the operating-point check), the model, its bench characterise.py, the budget command and the datasheet generator |
