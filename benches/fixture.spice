@@ -21,8 +21,9 @@ Vsig INP BRP dc {vsig} ac {acsig} pulse({vsig} {vsig+vstep} {tstep} 1n 1n 1 2)
 Vcm BRB 0 dc 0 ac {2*accm} pulse(0 {2*vcm} {tcm} 1n 1n {tcmw} 2)
 .param tcm=1 tcmw=1 accm=0
 
-* soc reference, 10 uA with its source impedance to its own rail
-Iref VDD IBIAS 10u
+* soc reference, 10 uA with its source impedance to its own rail, iref=0 turns it off
+.param iref=10u
+Iref VDD IBIAS {iref}
 Rref VDD IBIAS 10meg
 Cref VDD IBIAS 50f
 

@@ -39,6 +39,8 @@ XM4 X D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 p
 * second stage, two units of the mirror's current density
 XM7A OUT X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XM7B OUT X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* X is left to leakage in PD, since XM7A and XM7B reach VDD only through XM8A to XM8J, which
+* PD turns off
 
 * miller compensation
 * 1.8 pF, about 20 MHz GBW at ff_hot. the wider pair adds gate-drain capacitance at X, which

@@ -45,13 +45,13 @@ Vcmin CMIN 0 dc {{vdd/2}} ac {{accm}}
 Vdin PIN CMIN dc 0 ac {{acdiff}}
 Vipin PIN PINX 0
 Vinin NIN NINX 0
-xin VDD 0 PINX NINX OIN VBN_IN opamp_n
+xin VDD 0 PINX NINX OIN VBN_IN 0 opamp_n
 Lin OIN NIN 1g
 Cin NIN CMIN 1
 Rlin OIN LOAD {load_ohm}
 Ioin 0 OIN dc 0 ac {{acout}}
 Vdiv PIM CMIN dc 0 ac {{acdiff}}
-xim VDD 0 PIM NIM OIM VBN_IN opamp_n
+xim VDD 0 PIM NIM OIM VBN_IN 0 opamp_n
 Lim OIM NIM 1g
 Cim NIM CMIN 1
 Rlim OIM LOAD {load_ohm}
@@ -216,7 +216,7 @@ def mismatch_deck(header_text, netlist):
         raise SystemExit("model: the corner's header does not set MC_MM_SWITCH=0, so mismatch can't be turned on")
     copies, prints = [], []
     for index in range(MISMATCH_COPIES):
-        copies += [f"xin{index} VDD 0 HALF IN{index} IN{index} VBN_IN opamp_n",
+        copies += [f"xin{index} VDD 0 HALF IN{index} IN{index} VBN_IN 0 opamp_n",
                    f"xdiff{index} VDD 0 THIRD DF{index} DF{index} IB_DIFF opamp_p",
                    f"xvref{index} VDD 0 HALF VR{index} VR{index} IB_VREF opamp_vref"]
         prints += [f"let spread_in_{index} = v(in{index}) - v(half)",

@@ -10,8 +10,8 @@ LEVELS = (-0.5, 0.0, 0.5)
 GAIN = 32
 KIT_MOS = re.compile(r"sky130_fd_pr__([np])fet_\w+", re.I)
 # switches and their drivers conduct at Vds near zero or are off: the select and chopper gates, the
-# power-down switches of bias and vref and the inverters of both
-SWITCHES = re.compile(r"\.xgain\.|\.xchop\.|\.xbias\.x(s\d|p1[np])\.|\.xvref\.xpd\.")
+# power-down switches of bias, vref and the op-amps, and their inverters
+SWITCHES = re.compile(r"\.xgain\.|\.xchop\.|\.xbias\.x(s\d|p1[np])\.|\.xvref\.xpd\.|\.xin[12]\.xpd[npu]\.")
 # chopper gates by letter, nmos and pmos in parallel: a and b close with CHOP low, c and d with it high
 CHOPPER = re.compile(r"\.xchop\.x([np])([a-d])\.")
 PHASES = {0: "ab", 1: "cd"}

@@ -263,8 +263,71 @@ def modes():
     show("recover_us", max(recoveries), 4)
 
 
+# the wake-up run starts in PD with the reference off, and PD falls at WAKE_EDGE with the
+# reference coming on. the sequence run's PD pulses end at SEQUENCE_EDGES, each final read over
+# the last 2 us before the next event
+CURRENT_WINDOW = (0.5e-6, 2.5e-6)
+WAKE_EDGE = 3e-6
+SEQUENCE_EDGES = (("pd1", 3.5e-6, 25e-6), ("pd2", 26.5e-6, 48e-6))
+SETTLED = 2e-6
+
+
+def settled_value(time, out, stop, name):
+    tail = (time >= stop - SETTLED) & (time <= stop)
+    spread = float(np.ptp(out[tail]))
+    if spread > BAND:
+        print(f"{name}: OUT - VREF still moves by {spread * 1e3:.3f} mV before {stop * 1e6:.1f} us")
+    return measure.time_average(time, out, stop - SETTLED, stop), spread <= BAND
+
+
+def pd_current(plot, name):
+    """Mean IP current over the window, which must be flat: both halves agree within 10 %."""
+    start, stop = CURRENT_WINDOW
+    middle = (start + stop) / 2
+    halves = [measure.time_average(plot.scale, plot["i(vipdd)"], *span) for span in ((start, middle), (middle, stop))]
+    mean = sum(halves) / 2
+    if abs(halves[0] - halves[1]) > 0.1 * abs(mean):
+        raise SystemExit(f"{name}: the PD current moves from {halves[0] * 1e9:.4g} to {halves[1] * 1e9:.4g} nA "
+                         "across its window")
+    show(name, mean * 1e9, 4)
+
+
+def powerdown():
+    wake = load("powerdown_wake.raw")
+    pd_current(wake, "pd_current_na")
+    pd_current(load("powerdown_reference.raw"), "pd_current_reference_na")
+
+    time, out = wake.scale, wake["v(out)"] - wake["v(vref)"]
+    final, steady = settled_value(time, out, time[-1], "wake")
+    if not steady or abs(final - STEP) > 0.05 * STEP:
+        raise SystemExit(f"wake: OUT - VREF ends at {final:.4f} V, not settled near {STEP} V")
+    show("out_awake_v", final)
+    show("wake_up_us", measure.settling_time(time, out, WAKE_EDGE, final, BAND) * 1e6, 4)
+
+    # the first pulse ends with CHOP high at gain 8, the second in the wake-up run's state
+    run = load("powerdown_sequence.raw")
+    time, out = run.scale, run["v(out)"] - run["v(vref)"]
+    recoveries = []
+    for (name, edge, stop), expected in zip(SEQUENCE_EDGES, (-STEP / 4, final)):
+        inside = (time >= edge) & (time <= stop)
+        value, steady = settled_value(time, out, stop, name)
+        if name == "pd2":
+            steady = steady and abs(value - final) <= BAND
+            value = final
+        if abs(value - expected) > 0.05 * STEP:
+            raise SystemExit(f"{name}: OUT - VREF settles at {value:.4f} V, expected near {expected:.4f} V")
+        if steady:
+            recovery = measure.settling_time(time[inside], out[inside], edge, value, BAND) * 1e6
+        else:
+            print(f"{name}: OUT - VREF is not within {BAND * 1e3:.1f} mV of {value:.5f} V by {stop * 1e6:.1f} us")
+            recovery = (stop - edge) * 1e6
+        show(f"recover_{name}_us", recovery, 4)
+        recoveries.append(recovery)
+    show("pd_sequence_recovery_us", max(recoveries), 4)
+
+
 BENCHES = {"psr": psr, "swing": swing, "loop": loop, "step": step, "main": main_function, "modes": modes,
-           "diffamp_loop": diffamp_loop, "slew": slew}
+           "diffamp_loop": diffamp_loop, "slew": slew, "powerdown": powerdown}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -1,0 +1,80 @@
+import math
+import pathlib
+import subprocess
+
+import pytest
+
+from tickbridge import post
+
+CASES = pathlib.Path(__file__).parent / "cases"
+SPICEINIT = "set num_threads=1\n"
+
+# exponential settling into a 0.5 mV band
+WAKE_US = 1.0 * math.log(0.5 / 0.5e-3)
+RECOVER_PD1_US = 0.5 * math.log(0.425 / 0.5e-3)
+RECOVER_PD2_US = 2.0 * math.log(0.625 / 0.5e-3)
+
+
+def run_case(folder, text):
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.cir").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        name, equals, number = line.partition(" = ")
+        if equals:
+            values[name] = float(number)
+    return values
+
+
+@pytest.fixture
+def deck():
+    return (CASES / "powerdown_waves.cir").read_text()
+
+
+def run_post(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    post.powerdown()
+    return figures(capsys.readouterr().out)
+
+
+def test_known_waveforms(tmp_path, monkeypatch, capsys, deck):
+    run_case(tmp_path, deck)
+    values = run_post(tmp_path, monkeypatch, capsys)
+    assert values["pd_current_na"] == pytest.approx(50, rel=1e-3)
+    assert values["pd_current_reference_na"] == pytest.approx(120, rel=1e-3)
+    assert values["wake_up_us"] == pytest.approx(WAKE_US, abs=0.02)
+    assert values["recover_pd1_us"] == pytest.approx(RECOVER_PD1_US, abs=0.02)
+    assert values["recover_pd2_us"] == pytest.approx(RECOVER_PD2_US, abs=0.02)
+    assert values["pd_sequence_recovery_us"] == pytest.approx(RECOVER_PD2_US, abs=0.02)
+
+
+def test_drifting_current_fails(tmp_path, monkeypatch, capsys, deck):
+    run_case(tmp_path, deck.replace("islope=0", "islope=1"))
+    with pytest.raises(SystemExit):
+        run_post(tmp_path, monkeypatch, capsys)
+
+
+def test_state_that_does_not_return_is_caught(tmp_path, monkeypatch, capsys, deck):
+    run_case(tmp_path, deck.replace("final2=0.5", "final2=0.49"))
+    values = run_post(tmp_path, monkeypatch, capsys)
+    assert values["pd_sequence_recovery_us"] == pytest.approx(21.5)
+
+
+def test_missing_run_fails(tmp_path, monkeypatch, capsys, deck):
+    run_case(tmp_path, deck)
+    (tmp_path / "powerdown_reference.raw").unlink()
+    with pytest.raises((SystemExit, OSError)):
+        run_post(tmp_path, monkeypatch, capsys)
+
+
+def test_truncated_raw_fails(tmp_path, monkeypatch, capsys, deck):
+    run_case(tmp_path, deck)
+    raw = tmp_path / "powerdown_sequence.raw"
+    raw.write_bytes(raw.read_bytes()[:-100])
+    with pytest.raises(Exception):
+        run_post(tmp_path, monkeypatch, capsys)

@@ -45,6 +45,7 @@ estimated wire loads.
 | IBIAS | input | 10 uA sunk by the IP from the SoC reference |
 | SEL32 | input | gain select, 1.8 V CMOS: high gives 32, low gives 8 |
 | SEL8 | input | not decoded, since SEL32 takes priority: codes 00 and 10 (SEL8, SEL32) give 8, codes 01 and 11 give 32 |
+| PD | input | power-down, 1.8 V CMOS: high turns every current of the IP off and leaves OUT and VREF undriven, so the ADC must not sample them. The reference may be off while PD is high |
 | OUT | output | VREF + gain (INP - INN); load at most one sampling switch and 2 pF |
 | VREF | output | VDD/2, filtered, the ADC mid-scale; load at most one sampling switch and 2 pF, with no external decoupling |
 
@@ -203,7 +204,7 @@ tickbridge/rawfile.py raises RawFileError on every one of these, and the tests h
 |---|---|
 | spice/ | one hand-written subcircuit a block (bias, opamp_n, opamp_p, opamp_vref, gainnet, vref, diffamp) and the top level tickbridge |
 | layout/ | diffamp.py, which places and wires the diffamp units in klayout.db, units.tcl, which makes the unit devices with the kit's Magic generators, and plot.py, which draws doc/diffamp_layout.png |
-| benches/ | ngspice decks psr, gain, noise, loop, step, slew, idd, main, offset and modes, the bench fixture they share, and diffamp_loop, the loop of the drawn diffamp alone |
+| benches/ | ngspice decks psr, gain, noise, loop, step, slew, idd, main, offset, modes and powerdown, the bench fixture they share, and diffamp_loop, the loop of the drawn diffamp alone |
 | tickbridge/ | measurement code (raw-file reader, loop gain, settling, slew, sine fit, the post scripts of the benches, the bench table and the operating-point check), the model, its bench characterise.py, the budget command and the datasheet generator |
 | tests/ | pytest cases of the measurement code, the model, the budget, the datasheet and the crossings record, with their decks in tests/cases/ and the planted faults (two in circuits, one in the layout) in tests/faults/ |
 | signoff/ | the locked limits, the configurations of the front end and of the drawn diffamp, and the pending list |
