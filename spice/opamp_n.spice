@@ -64,9 +64,9 @@ Cw2 tail VSS 10f
 Cw3 mirror VSS 5f
 
 * power-down
-* stage1 gates XM5, whose current would flow into the string and the difference amplifier's
-* resistors, and only leakage moves it in PD, so it is held at VDD. minimum switch, since it
-* only holds the node. long inverter against the leakage of its pmos, which is off in PD
+* stage1 gates XM5, whose current would flow into the difference amplifier's resistors, and
+* only leakage moves it in PD, so it is held at VDD. minimum switch, since it only holds the
+* node. long inverter against the leakage of its pmos, which is off in PD
 XPDN pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPDP pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPDU stage1 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
