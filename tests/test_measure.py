@@ -607,3 +607,64 @@ def test_clock_edges():
     rising = measure.clock_edges(t, clock, 0.9, falling=False)
     assert falling[:3] == pytest.approx([157.5e-9, 367.5e-9, 577.5e-9], abs=1e-11)
     assert rising[:3] == pytest.approx([52.5e-9, 262.5e-9, 472.5e-9], abs=1e-11)
+
+
+# chopped pairs
+
+def chopped_record(times, gain, phasor, offset):
+    # the tone's odd harmonics up to 197, each through the same gain
+    ripple = sum(phasor / k * np.exp(2j * np.pi * k * 1e6 * times) for k in range(1, 198, 2))
+    return offset + (gain * ripple).real
+
+
+def test_pair_tone_gain_of_known_gain():
+    first = 4e-6 + np.arange(200) / ADC_RATE
+    second = first + 41.475e-6
+    gain, phasor = 10 ** (-43 / 20) * np.exp(0.7j), 6.3e-3 * np.exp(-1.1j)
+    halves = (chopped_record(first, gain, phasor, 2e-6) - chopped_record(second, gain, phasor, 0.0)) / 2
+    found, offset = measure.pair_tone_gain(first, second, halves, 1e6, phasor)
+    assert found == pytest.approx(gain, rel=1e-9)
+    assert offset == pytest.approx(1e-6, abs=1e-12)
+
+    # pairs in the other order, and the gain doubled or inverted
+    swapped, _ = measure.pair_tone_gain(second, first, -halves, 1e6, phasor)
+    assert swapped == pytest.approx(gain, rel=1e-9)
+    assert measure.pair_tone_gain(first, second, 2 * halves, 1e6, phasor)[0] == pytest.approx(2 * gain, rel=1e-9)
+    assert measure.pair_tone_gain(first, second, -halves, 1e6, phasor)[0] == pytest.approx(-gain, rel=1e-9)
+
+
+def test_pair_tone_gain_rejects_bad_pairs():
+    first = 4e-6 + np.arange(200) / ADC_RATE
+    halves = np.zeros(200)
+    with pytest.raises(MeasureError, match="whole number"):
+        measure.pair_tone_gain(first, first + 21e-6, halves, 1e6, 5e-3)
+    with pytest.raises(MeasureError, match="spread"):
+        measure.pair_tone_gain(np.arange(10) * 1e-6, np.arange(10) * 1e-6 + 0.5e-6, np.zeros(10), 1e6, 5e-3)
+    with pytest.raises(MeasureError, match="too few"):
+        measure.pair_tone_gain(first[:3], first[:3] + 0.5e-6, halves[:3], 1e6, 5e-3)
+    with pytest.raises(MeasureError):
+        measure.pair_tone_gain(first, first + 0.5e-6, halves[:-1], 1e6, 5e-3)
+    with pytest.raises(MeasureError):
+        measure.pair_tone_gain(first, first + 0.5e-6, np.where(first > 10e-6, np.nan, halves), 1e6, 5e-3)
+    with pytest.raises(MeasureError):
+        measure.pair_tone_gain(first, first + 0.5e-6, halves, 1e6, 0)
+
+
+def test_periodic_settling_time_under_ripple():
+    t = np.linspace(0, 30e-6, 60001)
+    ripple = 150e-6 * np.sin(2 * np.pi * 1e6 * t) + 40e-6 * np.sin(2 * np.pi * 3e6 * t + 0.3)
+    step = np.where(t < 10e-6, 0.0, -1.0 + np.exp(-(t - 10e-6) / 1e-6))
+    expected = 1e-6 * np.log(1 / 1e-4)
+    assert measure.periodic_settling_time(t, 0.5 + step + ripple, 10e-6, 1e-6, 1e-4) == pytest.approx(expected, rel=1e-3)
+    assert measure.periodic_settling_time(t, -step + ripple, 10e-6, 1e-6, 1e-4) == pytest.approx(expected, rel=1e-3)
+    assert measure.periodic_settling_time(t, step + ripple, 10e-6, 1e-6, 0.5e-4) == pytest.approx(
+        1e-6 * np.log(2e4), rel=1e-3)
+
+    # a record that ends still moving, and one too short
+    slow = np.where(t < 10e-6, 0.0, -1.0 + np.exp(-(t - 10e-6) / 3e-6))
+    with pytest.raises(MeasureError, match="last two periods"):
+        measure.periodic_settling_time(t, slow + ripple, 10e-6, 1e-6, 1e-4)
+    with pytest.raises(MeasureError, match="fewer than two"):
+        measure.periodic_settling_time(t, step + ripple, 29e-6, 1e-6, 1e-4)
+    with pytest.raises(MeasureError):
+        measure.periodic_settling_time(t, np.where(t > 20e-6, np.nan, step), 10e-6, 1e-6, 1e-4)

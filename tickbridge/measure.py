@@ -271,6 +271,68 @@ def fourier_phasor(t, y, frequency, start, periods):
     return complex(2 * area * frequency / periods)
 
 
+def pair_tone_gain(first, second, halves, frequency, phasor):
+    """Complex gain of a tone into the half differences of sample pairs.
+
+    Pair k holds two samples of one record, taken at first[k] and second[k],
+    and halves[k] is half the first less the second. The tone is
+    Re(phasor exp(j 2 pi f t)) at its source, and every sample carries it
+    times one complex gain, so the pairs are fitted by least squares to
+
+        halves[k] = offset + Re(gain phasor (exp(j w first[k]) - exp(j w second[k])) / 2).
+
+    A pair whose samples sit a whole number of periods apart carries no tone,
+    so the pairs must spread over the tone's phase. Returns the gain and the
+    offset.
+    """
+    first, second, halves = (np.asarray(values, dtype=float) for values in (first, second, halves))
+    if not first.shape == second.shape == halves.shape or first.ndim != 1:
+        raise MeasureError("first, second and halves must be 1-D of one length")
+    if len(first) < 4:
+        raise MeasureError(f"{len(first)} pairs are too few for a gain and an offset")
+    if not all(np.all(np.isfinite(values)) for values in (first, second, halves)):
+        raise MeasureError("non-finite time or value in the pairs")
+    if not (np.isfinite(frequency) and frequency > 0 and np.isfinite(phasor) and phasor != 0):
+        raise MeasureError("the frequency must be positive and the phasor finite and not zero")
+
+    omega = 2 * np.pi * frequency
+    drive = phasor * (np.exp(1j * omega * first) - np.exp(1j * omega * second)) / 2
+    if np.max(np.abs(drive)) < 1e-6 * abs(phasor):
+        raise MeasureError("every pair spans a whole number of periods, so none carries the tone")
+    basis = np.column_stack((np.ones_like(halves), drive.real, -drive.imag))
+    scaled = basis / np.linalg.norm(basis, axis=0)
+    singular = np.linalg.svd(scaled, compute_uv=False)
+    if singular[-1] < 1e-3 * singular[0]:
+        raise MeasureError("the pairs do not spread over the tone's phase")
+    (offset, real, imaginary), *_ = np.linalg.lstsq(basis, halves, rcond=None)
+    return complex(real, imaginary), float(offset)
+
+
+def periodic_settling_time(t, y, t_start, period, tolerance):
+    """Settling time of y from t_start to its own periodic steady state.
+
+    The last period of the record is taken as the steady state. It is
+    repeated back to t_start, and y less it is timed by settling_time against
+    zero. The period before the last must match the last within a tenth of
+    the tolerance, or the record ends unsettled and MeasureError is raised.
+    """
+    t, y = _waveform(t, y)
+    if not (period > 0 and tolerance > 0):
+        raise MeasureError("period and tolerance must be positive")
+    end = t[-1]
+    if t_start + 2 * period > end or t_start < t[0]:
+        raise MeasureError(f"the record from {t_start} s holds fewer than two periods of {period} s")
+
+    before = (t >= end - 2 * period) & (t <= end - period)
+    drift = np.max(np.abs(y[before] - np.interp(t[before] + period, t, y)))
+    if drift > 0.1 * tolerance:
+        raise MeasureError(f"the last two periods differ by {drift:.4g}, more than a tenth of {tolerance}")
+
+    after = t >= t_start
+    steady = np.interp(end - period + np.mod(t[after] - end, period), t, y)
+    return settling_time(t[after], y[after] - steady, t_start, 0.0, tolerance)
+
+
 def time_average(t, y, start, stop):
     """Mean of y over start..stop, weighted by time, with y linear between its points."""
     t, y = _waveform(t, y)

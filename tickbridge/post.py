@@ -199,19 +199,27 @@ RIPPLE = 1e6
 ADC_SAMPLES = 200
 
 
-def adc_record(plot):
-    """ADC samples of OUT - VREF, each read mid-hold, with its sampling instant."""
+def adc_samples(plot):
+    """Every ADC sample of OUT - VREF, each read mid-hold, with its sampling instant."""
     clock = plot["v(ck)"]
     level = (clock.max() + clock.min()) / 2
     opening = measure.clock_edges(plot.scale, clock, level, falling=True)
     closing = measure.clock_edges(plot.scale, clock, level, falling=False)
+    if len(opening) == 0:
+        raise SystemExit("the adc clock never opens its switch")
     closing = closing[closing > opening[0]]
     count = min(len(opening), len(closing))
-    if count < ADC_SAMPLES:
-        raise SystemExit(f"only {count} adc samples, {ADC_SAMPLES} needed")
-    instants = opening[:ADC_SAMPLES]
-    held = np.interp((instants + closing[:ADC_SAMPLES]) / 2, plot.scale, plot["v(adco)"] - plot["v(adcr)"])
+    instants = opening[:count]
+    held = np.interp((instants + closing[:count]) / 2, plot.scale, plot["v(adco)"] - plot["v(adcr)"])
     return instants, held
+
+
+def adc_record(plot):
+    """The first ADC_SAMPLES samples of OUT - VREF, with their sampling instants."""
+    instants, held = adc_samples(plot)
+    if len(instants) < ADC_SAMPLES:
+        raise SystemExit(f"only {len(instants)} adc samples, {ADC_SAMPLES} needed")
+    return instants[:ADC_SAMPLES], held[:ADC_SAMPLES]
 
 
 def main_function():
@@ -241,6 +249,107 @@ def main_function():
     show("gain_1m_adc", abs((fits[1][1] - fits[0][1]) / (ripple_inputs[1] - ripple_inputs[0])), 4)
 
 
+# every chopped sample waits the t_chop row's limit after its toggle
+T_CHOP = 20e-6
+CHOP_STEP = 1.0
+CHOP_BAND = 1e-4 * CHOP_STEP
+
+
+def chop_toggles(run):
+    level = float(np.mean(run["v(vdd)"])) / 2
+    edges = [measure.clock_edges(run.scale, run["v(chop)"], level, falling=falling) for falling in (False, True)]
+    return np.sort(np.concatenate(edges))
+
+
+def one_toggle(run, name):
+    toggles = chop_toggles(run)
+    if len(toggles) != 1:
+        raise SystemExit(f"{name}: CHOP toggles {len(toggles)} times, once expected")
+    return float(toggles[0])
+
+
+def locked_pair(run, toggle):
+    """D0, the last sample before the toggle, and D1, the last of the record, with their instants."""
+    instants, held = adc_samples(run)
+    before = np.flatnonzero(instants < toggle)
+    if len(before) == 0:
+        raise SystemExit("no adc sample before the chop toggle")
+    first, last = before[-1], len(instants) - 1
+    if instants[last] - toggle < T_CHOP:
+        raise SystemExit(f"D1 comes {(instants[last] - toggle) * 1e6:.2f} us after the toggle, "
+                         f"less than {T_CHOP * 1e6:g} us")
+    periods = (instants[last] - instants[first]) * RIPPLE
+    if abs(periods - round(periods)) > 1e-3:
+        raise SystemExit(f"D0 and D1 are {periods:.4f} ripple periods apart, not a whole number")
+    return instants[first], held[first], instants[last], held[last]
+
+
+def pin_ripple(run, start, stop):
+    periods = int(round((stop - start) * RIPPLE))
+    ripple = abs(measure.fourier_phasor(run.scale, run["v(vdd)"], RIPPLE, start, periods))
+    if ripple < 1e-3:
+        raise SystemExit(f"the 1 MHz ripple at VDD is {ripple * 1e3:.3f} mV: the aggressor is off")
+    return ripple
+
+
+def chop_offset():
+    chopped, held = load("chop_offset.raw"), load("chop_offset_held.raw")
+    toggle = one_toggle(chopped, "chop_offset")
+    if len(chop_toggles(held)):
+        raise SystemExit("chop_offset: CHOP moves in the run that holds it")
+    start, d0, stop, d1 = locked_pair(chopped, toggle)
+    start_held, h0, stop_held, h1 = locked_pair(held, toggle)
+    if abs(start_held - start) > 1e-9 or abs(stop_held - stop) > 1e-9:
+        raise SystemExit("chop_offset: the two runs sample at different instants")
+
+    show("ripple_1m_mv", pin_ripple(chopped, start, stop) * 1e3, 4)
+    show("residual_uv", (d0 - d1) / 2 / GAIN * 1e6, 4)
+    show("floor_uv", abs(h0 - h1) / 2 / GAIN * 1e6, 4)
+    show("offset_mv", (d0 + d1) / 2 / GAIN * 1e3, 4)
+
+
+def chop():
+    halves, inputs, settles = [], [], []
+    for name in ("chop_high.raw", "chop_low.raw"):
+        run = load(name)
+        toggle = one_toggle(run, name)
+        start, d0, stop, d1 = locked_pair(run, toggle)
+        if abs(abs(d0 - d1) - CHOP_STEP) > 0.05 * CHOP_STEP:
+            raise SystemExit(f"{name}: the toggle moved the samples by {d0 - d1:.4f} V, not {CHOP_STEP} V")
+        pin_ripple(run, start, stop)
+        halves.append((d0 - d1) / 2)
+        inputs.append(measure.time_average(run.scale, run["v(inp)"] - run["v(inn)"], start, stop))
+
+        # the ripple at OUT exceeds the band, so OUT - VREF is timed against its own last period
+        out = run["v(out)"] - run["v(vref)"]
+        settles.append(measure.periodic_settling_time(run.scale, out, toggle, 1 / RIPPLE, CHOP_BAND))
+        show(f"settle_{'fall' if d1 < d0 else 'rise'}_us", settles[-1] * 1e6, 4)
+
+    if not halves[0] > 0 > halves[1]:
+        raise SystemExit(f"chop: (D0 - D1)/2 is {halves[0]:.4f} and {halves[1]:.4f} V, not of opposite signs")
+    gain = (halves[0] - halves[1]) / (inputs[0] - inputs[1])
+    show("settle_us", max(settles) * 1e6, 4)
+    show("gain", gain)
+    show("gain_error_pct", abs(gain / GAIN - 1) * 100, 4)
+
+    # pairs off the ripple's period, one sample of each in either window
+    run = load("chop_unlocked.raw")
+    toggle = one_toggle(run, "chop_unlocked.raw")
+    instants, held = adc_samples(run)
+    low = np.flatnonzero(instants < toggle)[:ADC_SAMPLES]
+    high = np.flatnonzero(instants >= toggle + T_CHOP)[:ADC_SAMPLES]
+    if min(len(low), len(high)) < ADC_SAMPLES:
+        raise SystemExit(f"chop_unlocked.raw: {len(low)} and {len(high)} samples, {ADC_SAMPLES} needed in each window")
+    first, second = instants[low], instants[high]
+    periods = int((second[-1] - first[0]) * RIPPLE)
+    ripple = measure.fourier_phasor(run.scale, run["v(vdd)"], RIPPLE, first[0], periods)
+    pin_ripple(run, first[0], first[0] + periods / RIPPLE)
+    supply, offset = measure.pair_tone_gain(first, second, (held[low] - held[high]) / 2, RIPPLE, ripple)
+    show("supply_gain_1m_db", measure.db(supply), 4)
+    show("supply_gain_1m_unchopped_db", measure.db(measure.sine_fit(first, held[low], RIPPLE)[1] / ripple), 4)
+    show("unlocked_offset_uv", offset / GAIN * 1e6, 4)
+
+
 def modes():
     run = load("modes.raw")
     time, out = run.scale, run["v(out)"] - run["v(vref)"]
@@ -264,7 +373,7 @@ def modes():
 
 
 BENCHES = {"psr": psr, "swing": swing, "loop": loop, "step": step, "main": main_function, "modes": modes,
-           "diffamp_loop": diffamp_loop, "slew": slew}
+           "diffamp_loop": diffamp_loop, "slew": slew, "chop_offset": chop_offset, "chop": chop}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
