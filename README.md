@@ -110,6 +110,60 @@ times the 3 sigma of the 20 whole-circuit samples of the offset bench. `signoff/
 empty. The crossings of the supply, temperature and process ranges are recorded in
 doc/crossings.rst, and every row is met at each of them.
 
+## Global chop
+
+CHOP high swaps INP and INN ahead of in1 and in2. The SoC toggles it between ADC samples: D0 is
+a sample taken with CHOP low and D1 one taken with CHOP high, each at least 20 us (the limit of
+the row `t_chop`) after its toggle. (D0 - D1)/2 is then G (INP - INN), because the swap reverses
+the signal and not the offsets of the op-amps, and (D0 + D1)/2 is the offset. The SoC times the
+toggles and the ADC from the clocks that make the 1 MHz ripple, so D0 and D1 are a whole number
+of ripple periods apart and the ripple cancels in their difference.
+
+Two benches show this on the whole circuit with the ADC load and the 10 mVpp aggressor on. Both
+start from the operating point with CHOP low and use an ADC clock of 1 MHz that holds for 200 ns
+from 0.5 us past each microsecond, between the aggressor's edges. CHOP rises at 10 us, D0 is the
+sample at 9.5 us and D1 the one at 30.5 us.
+
+| bench | runs | figures |
+|---|---|---|
+| chop_offset | zero input, then the same run with CHOP held | `residual_uv`, (D0 - D1)/2 over the gain of 32, input-referred and signed; `floor_uv`, its magnitude from the held run; `offset_mv`, (D0 + D1)/2 over the gain |
+| chop | full-scale input of either sign (imb = ±0.5/32/VDD, so each toggle steps OUT - VREF by 1 V), then zero input with the ADC clock of the main bench and a toggle at 25.4 us | `gain_error_pct`; `settle_us`, the worse of the falling and rising step; `supply_gain_1m_db` |
+
+The chopped gain is the difference of (D0 - D1)/2 between the two full-scale runs over the
+difference of INP - INN, averaged from D0 to D1. The ripple at OUT (up to 316 uVpp at -30 dB)
+exceeds the band of 100 uV for t_chop, so OUT - VREF after the toggle is timed against its own
+last ripple period, repeated back to the toggle. The measure fails when the last two periods
+differ by more than 10 uV. For the chopped supply gain the third run takes 200 samples with CHOP
+low from 4 us and 200 more from 45.475 us, 20 us after the toggle, and pairs the i-th sample of
+each window. The pairs are 41.475 us apart and their ripple phases are spread over 200 values, so
+(D0 - D1)/2 carries the ripple, and the complex gain to it from the 1 MHz ripple at the VDD pin
+and a constant are fitted by least squares. The constant is printed as `unlocked_offset_uv`, and
+the 1 MHz gain of the first window alone as `supply_gain_1m_unchopped_db`.
+
+Both decks integrate by the gear method, because with the trapezoidal rule OUT rang after the
+ADC's switch edges (the failure note "Ringing in the chop benches"). The residual bench keeps
+ngspice's default tolerances and steps of 5 ns at most.
+
+Figures from `signoff sim signoff/tickbridge.toml chop_offset chop --corner
+tt,ss_cold,ss_hot,ff_hot,fs_1v98_hot` at commit 778dc74, diffamp extracted and the other blocks
+from their schematics. The mismatch column gives the mean and mean ± 3 sigma of 10 fixed-seed
+samples at each of the five corners, the worst over the corners, although the rows hold tt alone.
+
+| figure | limit (own) | tt | ss_cold | ss_hot | ff_hot | fs_1v98_hot | mismatch |
+|---|---|---|---|---|---|---|---|
+| residual offset, uV | ±1 | -0.0012 | -0.0026 | -0.0044 | -0.0003 | -0.0017 | mean -0.0035 to 0.0017, mean ± 3 sigma within -0.037 and +0.041 (ss_cold) |
+| residual floor, CHOP held, uV | 0.1 | 0.0012 | 0.0026 | 0.0044 | 0.0003 | 0.0017 | at most 0.030 (ss_cold) |
+| chopped gain error, % | 2 | 0.24 | 0.27 | 0.28 | 0.34 | 0.57 | |
+| t_chop, 0.01 % of a 1 V step, us | 20 | 9.2 | 11.3 | 11.8 | 8.7 | 9.8 | |
+| chopped supply gain at 1 MHz, dB | -30 | -43.1 | -48.1 | -41.9 | -43.0 | -43.4 | |
+
+At the five corners the residual equals the signed floor within 0.00001 uV, so what is left there
+is the bench's own settling from the operating point and the solver. Over the mismatch samples the
+chopped and held runs differ by up to 0.010 uV (ss_cold, read from their raw files), which is the
+error of the mismatched chopper and the solver together. The offset that the chop removes,
+(D0 + D1)/2, spreads from -2.2 to +1.1 mV over the samples. The chopped supply gain agrees with
+that of the unchopped samples within 0.03 dB, since the chopper does not reverse the ripple.
+
 ## Model
 
 tickbridge/model.py holds the instrumentation amplifier's equations, and the command bench
@@ -203,7 +257,7 @@ tickbridge/rawfile.py raises RawFileError on every one of these, and the tests h
 |---|---|
 | spice/ | one hand-written subcircuit a block (bias, opamp_n, opamp_p, opamp_vref, gainnet, vref, diffamp) and the top level tickbridge |
 | layout/ | diffamp.py, which places and wires the diffamp units in klayout.db, units.tcl, which makes the unit devices with the kit's Magic generators, and plot.py, which draws doc/diffamp_layout.png |
-| benches/ | ngspice decks psr, gain, noise, loop, step, slew, idd, main, offset and modes, the bench fixture they share, and diffamp_loop, the loop of the drawn diffamp alone |
+| benches/ | ngspice decks psr, gain, noise, loop, step, slew, idd, main, offset, modes, chop_offset and chop, the bench fixture they share, and diffamp_loop, the loop of the drawn diffamp alone |
 | tickbridge/ | measurement code (raw-file reader, loop gain, settling, slew, sine fit, the post scripts of the benches, the bench table and the operating-point check), the model, its bench characterise.py, the budget command and the datasheet generator |
 | tests/ | pytest cases of the measurement code, the model, the budget, the datasheet and the crossings record, with their decks in tests/cases/ and the planted faults (two in circuits, one in the layout) in tests/faults/ |
 | signoff/ | the locked limits, the configurations of the front end and of the drawn diffamp, and the pending list |
