@@ -259,6 +259,18 @@ chopper and the power-down switches, unless a row names another run.
      - psr prints chopper_path_1m_db in the 40 mismatch samples of supply_gain_1m_mismatch:
        -75.1 dB worst (ss_cold sample 10) against the row of -55 dB. chopper_gate_resistance:
        266 Ohm worst (ss_cold) against 1 kOhm.
+   * - S3
+     - The ripple is timed by the clocks that also time the ADC, so D0 and D1 sit at fixed ripple
+       phases and (D0 - D1)/2 keeps their difference as an offset, estimated from the supply
+       gains of the first release at 1.1 uV at tt and 2.1 uV in the worst mismatch sample. Without the aggressor the residual-offset bench reads only solver
+       error and can't fail.
+     - the residual offset misses 1 uV in ordinary operation
+     - D0 and D1 are taken 21 ripple periods apart from an ADC clock locked to the ripple, with
+       the aggressor on. The same deck runs again with CHOP held, and its residual is the
+       bench's numerical floor, a row at 0.1 uV. Unlocked pairs give the chopped supply gain.
+     - ``signoff run signoff/tickbridge.toml`` at commit 6edbcee: chop_residual_offset
+       -0.0044 uV worst (ss_hot), floor 0.0044 uV, mean ± 3 sigma of 10 samples at each of the
+       five corners within -0.035 and +0.041 uV, chop_supply_gain_1m -41.9 dB worst (ss_hot).
    * - S4
      - The headroom row excepted only the select gates. The chopper gates, the PD switches and
        their inverters conduct at Vds near zero or are off, so the row would read about
@@ -277,4 +289,6 @@ chopper and the power-down switches, unless a row names another run.
      - Two runs of ``make signoff`` in clean clones with nothing else running on 8 cores:
        12 min 13 s wall and 93 CPU minutes at commit 52f8abe, 5 min 16 s wall and 35 CPU
        minutes at commit 9e6ccba. The gain bench's 45 runs took 74.1 CPU minutes before and
-       2.6 after, and the swing bench's 5 runs take 6.6.
+       2.6 after, and the swing bench's 5 runs take 6.6. With the power-down and chop benches
+       added, the run at commit 6edbcee took 12 min 28 s wall and 90 CPU minutes, 38 of them in
+       the 55 runs of chop_offset (its mismatch samples at five corners).

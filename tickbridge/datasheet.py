@@ -77,6 +77,17 @@ NAMES = {
     "swing_low": "Lowest OUT - VREF within 1 % of the small-signal gain",
     "chopper_gate_resistance": "On resistance of each closed chopper gate",
     "chopper_path_1m_mismatch": "Chopper path at 1 MHz over mismatch, (OUT - VREF) / VDD",
+    "pd_current_typical": "VDD current in power-down, reference off, typical corner",
+    "pd_current": "VDD current in power-down, reference off",
+    "wake_up": "Wake-up, PD falling to OUT - VREF within 0.1 % of 0.5 V",
+    "pd_sequence_recovery": "Recovery after PD pulses across CHOP and select changes",
+    "chop_residual_offset": "Chopped residual offset, (D0 - D1)/2 at zero input, aggressor on",
+    "chop_residual_offset_mean": "Chopped residual offset, mean over mismatch",
+    "chop_residual_offset_3sigma": "Chopped residual offset, mean and 3 sigma over mismatch",
+    "chop_residual_floor": "Numerical floor of the residual offset, CHOP held",
+    "chop_gain_error": "Chopped gain error at gain 32",
+    "t_chop": "t_chop, OUT - VREF within 0.01 % of a 1 V step after a CHOP toggle",
+    "chop_supply_gain_1m": "Chopped supply gain at 1 MHz, pairs not locked to the ripple",
 }
 
 DIAGRAM = """\

@@ -67,8 +67,9 @@ in the wake-up time of the results table, which the VREF filter and the bias lin
 
 CHOP swaps the inputs ahead of in1 and in2 through four transmission gates (the chopper block),
 so the SoC can remove the offset of every op-amp by global chop. With D0 an ADC sample taken with
-CHOP low and D1 one taken with CHOP high, (D0 - D1)/2 is the gain times INP - INN, and
-(D0 + D1)/2 is the offset. The SoC's sequence is:
+CHOP low and D1 one taken with CHOP high, (D0 - D1)/2 is the gain times INP - INN, because the
+swap reverses the signal and not the offsets, and (D0 + D1)/2 is the offset. The SoC's sequence
+is:
 
 1. Set CHOP low, wait t_chop, and take D0.
 2. Set CHOP high, wait t_chop, and take D1.
@@ -76,87 +77,16 @@ CHOP low and D1 one taken with CHOP high, (D0 - D1)/2 is the gain times INP - IN
    that makes the ripple, so that the ripple drops out of D0 - D1.
 
 Each toggle steps OUT - VREF by twice the signal, up to 1 V at full scale, and t_chop is the
-settling of that step to 0.01 %. With a timing that is not locked to the ripple, the ripple stays
-in each pair and averages down over many pairs, and the chopped supply gain of the results table
-applies. The gates are 40 um wide, for about 270 Ohm at ss_cold, so that the difference between
-the two conducting paths turns little of the bridge's common-mode ripple into a differential
-input.
+settling of that step to 0.01 %. The SoC may use the limit of 20 us or the worst figure of the
+results table. With a timing that is not locked to the ripple, the ripple stays in each pair and
+averages down over many pairs, and the chopped supply gain of the results table applies. The
+gates are 40 um wide, for about 270 Ohm at ss_cold, so that the difference between the two
+conducting paths turns little of the bridge's common-mode ripple into a differential input.
 
-## Results
-
-Every figure of the front end comes from `signoff run signoff/tickbridge.toml` at commit
-8b43734 (SIGNOFF PASS), which simulates diffamp from its extracted layout (Magic, capacitance
-only) and the other blocks from their schematics. doc/datasheet.rst is generated from the same
-run and gives each row with its limit. The phase margin of diffamp alone comes from
-`signoff run signoff/diffamp.toml` at commit 3b6cb18 (SIGNOFF PASS), whose diffamp and layout
-script are the same, and the slew rates from `signoff sim signoff/tickbridge.toml slew --samples 0`
-at commit 8b43734, since no row uses that bench. Mismatch columns give the worst of 10 fixed-seed
-samples at each of the four locked corners (40 in all). Corners: tt is tt, 1.8 V, 27 C; ss_cold is
-ss, 1.62 V, -40 C with resistors and capacitors high; ss_hot is ss, 1.62 V, 85 C, high; ff_hot is
-ff, 1.98 V, 85 C, low; fs_1v98_hot is fs, 1.98 V, 85 C, typical, a crossing kept as a corner of
-the project's own. "own" marks a row of the project's own.
-
-| figure | limit | tt | ss_cold | ss_hot | ff_hot | fs_1v98_hot | mismatch, worst |
-|---|---|---|---|---|---|---|---|
-| supply gain at 1 MHz, dB | -30 | -42.9 | -44.0 | -42.5 | -41.8 | -42.9 | -37.3 |
-| supply gain at 1 MHz, model, dB | -30 (own) | -44.0 | -45.4 | -43.9 | -42.7 | -43.6 | |
-| model minus transistors at 1 MHz, dB | 3 | 1.08 | 1.32 | 1.36 | 0.90 | 0.74 | |
-| supply gain at 1 MHz from ADC samples, aggressor on, dB | -30 (own) | -43.7 | -43.8 | -44.3 | -43.3 | -43.7 | |
-| input-referred PSRR at 1 kHz, dB | 70 | 96.1 | 94.8 | 97.7 | 98.9 | 96.4 | 84.2 |
-| gain error at gain 32, % | 2 | 0.51 | 0.43 | 0.49 | 0.74 | 0.86 | 1.38 |
-| gain error at gain 32, model, % | | 0.49 | 0.42 | 0.52 | 0.67 | 0.86 | |
-| gain error at gain 8, % | | 0.30 | 0.26 | 0.27 | 0.37 | 0.36 | 0.73 |
-| gain error from ADC samples, aggressor on, % | 2 | 0.25 | 0.33 | 0.28 | 0.34 | 0.52 | |
-| gain error at select codes 00 and 10 / 01 and 11, % | 2 (own) | 0.30 / 0.52 | 0.26 / 0.44 | 0.27 / 0.50 | 0.38 / 0.77 | 0.36 / 0.90 | |
-| gain nonlinearity, OUT - VREF of -0.5 to +0.5 V, % of 1 V | | 0.011 | 0.010 | 0.009 | 0.025 | 0.035 | 0.027 |
-| input noise 10 Hz to 10 kHz, uVrms | 10 | 4.84 | 4.41 | 5.40 | 5.21 | 5.16 | |
-| input noise 10 Hz to 10 kHz, model, uVrms | | 4.83 | 4.41 | 5.39 | 5.20 | 5.15 | |
-| phase margin in1 / in2, gain 32, deg | 55 | 112 / 115 | 113 / 115 | 113 / 116 | 107 / 112 | 110 / 113 | |
-| phase margin in1 / in2, gain 8, deg | 55 | 90 / 91 | 96 / 97 | 93 / 94 | 84 / 86 | 87 / 88 | |
-| phase margin of diffamp in the front end, deg | 55 | 66.2 | 82.7 | 70.7 | 60.0 | 63.2 | |
-| phase margin of diffamp alone (pm_diff_drawn), deg | 55 | 66.1 | 82.3 | 70.6 | 60.3 | | |
-| phase margin of the VREF buffer, deg | 55 | 76.1 | 107.8 | 86.6 | 62.9 | 70.9 | |
-| common-mode loop of in1 and in2, gain 32 / 8, deg | 55 (own) | 70 / 70 | 80 / 80 | 74 / 74 | 61 / 61 | 66 / 66 | |
-| differential loop of in1 and in2, gain 32 / 8, deg | 55 (own) | 104 / 125 | 114 / 124 | 107 / 128 | 100 / 118 | 103 / 123 | |
-| settling to 0.1 % of 0.5 V, us | 15 | 6.9 | 7.8 | 8.8 | 6.4 | 7.3 | |
-| slew rate in1 and in2, rise / fall, V/us | | 3.6 / 3.2 | | | 4.0 / 3.5 | 3.6 / 3.2 | |
-| slew rate of diffamp, rise / fall, V/us | | 15.4 / 17.5 | | | 18.1 / 19.9 | 16.5 / 17.8 | |
-| slew rate of the VREF buffer, rise / fall, V/us | | 13.7 / 5.8 | | | 13.1 / 6.7 | 12.7 / 6.2 | |
-| supply current, uA | 400 (tt) | 272 | | | | | |
-| recovery after power-up and select changes, us | 15 (own) | 5.1 | 5.7 | 6.5 | 4.9 | 5.6 | |
-| least Vds - Vdsat, select gates excepted, mV | 50 (own) | 91 | 87 | 89 | 89 | 65 | |
-| input offset, mean and 3 sigma, mV (stretch) | 10 | | | | | | -0.28 and 2.67 (20 samples, tt) |
-| input offset, systematic and 3 sigma, model, mV | | 0.00 and 3.68 | | | | | |
-
-The slew bench gave no figure at ss_cold and ss_hot. There the falling edge of the VREF buffer
-is not slew-limited by the bench's own test: its rate over the two halves of 30 to 60 % of the
-step differs by 28 % (ss_cold) and 26 % (ss_hot), against the 25 % that the measurement accepts.
-No row uses the slew rates, and settling and recovery hold at both corners.
-
-The ADC's sampling switch adds 0.26 % to the gain seen in its held samples, because its hold
-step depends on the signal (-0.83 mV at OUT - VREF of -0.23 V, +0.36 mV at +0.23 V, tt), so the
-gain error from ADC samples reads below that of the gain bench. The same hold step carries a
-1 MHz part of its own. Both are properties of the ADC load, not of the IP.
-
-Both stretch rows are met. Above 10 MHz the supply gain rises and reaches -8 dB at ss_cold at
-100 MHz. The model's offset spread comes from 20 copies of each op-amp in one deck, and is 1.4
-times the 3 sigma of the 20 whole-circuit samples of the offset bench. `signoff/pending` is
-empty. The crossings of the supply, temperature and process ranges are recorded in
-doc/crossings.rst, and every row is met at each of them.
-
-## Global chop
-
-CHOP high swaps INP and INN ahead of in1 and in2. The SoC toggles it between ADC samples: D0 is
-a sample taken with CHOP low and D1 one taken with CHOP high, each at least 20 us (the limit of
-the row `t_chop`) after its toggle. (D0 - D1)/2 is then G (INP - INN), because the swap reverses
-the signal and not the offsets of the op-amps, and (D0 + D1)/2 is the offset. The SoC times the
-toggles and the ADC from the clocks that make the 1 MHz ripple, so D0 and D1 are a whole number
-of ripple periods apart and the ripple cancels in their difference.
-
-Two benches show this on the whole circuit with the ADC load and the 10 mVpp aggressor on. Both
-start from the operating point with CHOP low and use an ADC clock of 1 MHz that holds for 200 ns
-from 0.5 us past each microsecond, between the aggressor's edges. CHOP rises at 10 us, D0 is the
-sample at 9.5 us and D1 the one at 30.5 us.
+Two benches show the chop on the whole circuit with the ADC load and the 10 mVpp aggressor on.
+Both start from the operating point with CHOP low and use an ADC clock of 1 MHz that holds for
+200 ns from 0.5 us past each microsecond, between the aggressor's edges. CHOP rises at 10 us, D0
+is the sample at 9.5 us and D1 the one at 30.5 us, 21 ripple periods apart.
 
 | bench | runs | figures |
 |---|---|---|
@@ -176,27 +106,102 @@ the 1 MHz gain of the first window alone as `supply_gain_1m_unchopped_db`.
 
 Both decks integrate by the gear method, because with the trapezoidal rule OUT rang after the
 ADC's switch edges (the failure note "Ringing in the chop benches"). The residual bench keeps
-ngspice's default tolerances and steps of 5 ns at most.
+ngspice's default tolerances and steps of 5 ns at most. The run with CHOP held shows what the
+bench resolves: its floor is 0.004 uV at most at the five corners, against a row of 0.1 uV.
 
-Figures from `signoff sim signoff/tickbridge.toml chop_offset chop --corner
-tt,ss_cold,ss_hot,ff_hot,fs_1v98_hot` at commit 778dc74, diffamp extracted and the other blocks
-from their schematics. The mismatch column gives the mean and mean ± 3 sigma of 10 fixed-seed
-samples at each of the five corners, the worst over the corners, although the rows hold tt alone.
+## Results
 
-| figure | limit (own) | tt | ss_cold | ss_hot | ff_hot | fs_1v98_hot | mismatch |
+Every figure of the front end comes from `signoff run signoff/tickbridge.toml` at commit
+6edbcee (SIGNOFF PASS), which simulates diffamp from its extracted layout (Magic, capacitance
+only) and the other blocks from their schematics. doc/datasheet.rst is generated from the same
+run and gives each row with its limit. The phase margin of diffamp alone comes from
+`signoff run signoff/diffamp.toml` at commit 6edbcee (SIGNOFF PASS). The slew rates come from
+`signoff sim signoff/tickbridge.toml slew --samples 0` at commit 8b43734, before the chopper and
+the power-down switches were added, because no row uses that bench and it was not run again.
+Mismatch columns give the worst of 10 fixed-seed samples at each of the four locked corners
+(40 in all), and for the residual offset at each of the five corners (50 in all). Corners: tt is
+tt, 1.8 V, 27 C; ss_cold is ss, 1.62 V, -40 C with resistors and capacitors high; ss_hot is ss,
+1.62 V, 85 C, high; ff_hot is ff, 1.98 V, 85 C, low; fs_1v98_hot is fs, 1.98 V, 85 C, typical, a
+crossing kept as a corner of the project's own. "own" marks a row of the project's own. Every
+figure is in the normal mode (PD low, CHOP low) unless its row names a mode.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | fs_1v98_hot | mismatch, worst |
 |---|---|---|---|---|---|---|---|
-| residual offset, uV | ±1 | -0.0012 | -0.0026 | -0.0044 | -0.0003 | -0.0017 | mean -0.0035 to 0.0017, mean ± 3 sigma within -0.037 and +0.041 (ss_cold) |
-| residual floor, CHOP held, uV | 0.1 | 0.0012 | 0.0026 | 0.0044 | 0.0003 | 0.0017 | at most 0.030 (ss_cold) |
-| chopped gain error, % | 2 | 0.24 | 0.27 | 0.28 | 0.34 | 0.57 | |
-| t_chop, 0.01 % of a 1 V step, us | 20 | 9.2 | 11.3 | 11.8 | 8.7 | 9.8 | |
-| chopped supply gain at 1 MHz, dB | -30 | -43.1 | -48.1 | -41.9 | -43.0 | -43.4 | |
+| supply gain at 1 MHz, dB | -30 | -42.9 | -44.0 | -42.5 | -41.8 | -42.9 | -36.5 |
+| supply gain at 1 MHz, model, dB | -30 (own) | -44.0 | -45.3 | -43.9 | -42.7 | -43.6 | |
+| model minus transistors at 1 MHz, dB | 3 | 1.08 | 1.32 | 1.36 | 0.90 | 0.74 | |
+| supply gain at 1 MHz from ADC samples, aggressor on, dB | -30 (own) | -43.7 | -44.9 | -44.3 | -43.3 | -43.6 | |
+| chopper path at 1 MHz, dB | -55 (own) | | | | | | -75.3 |
+| input-referred PSRR at 1 kHz, dB | 70 | 96.1 | 94.8 | 97.7 | 98.9 | 96.4 | 85.3 |
+| gain error at gain 32, % | 2 | 0.51 | 0.43 | 0.49 | 0.75 | 0.87 | 0.99 |
+| gain error at gain 32, model, % | | 0.49 | 0.42 | 0.52 | 0.67 | 0.86 | |
+| gain error at gain 8, % | | 0.30 | 0.26 | 0.27 | 0.38 | 0.36 | 0.72 |
+| gain error from ADC samples, aggressor on, % | 2 | 0.25 | 0.33 | 0.28 | 0.35 | 0.52 | |
+| gain error at select codes 00 and 10 / 01 and 11, % | 2 (own) | 0.30 / 0.52 | 0.26 / 0.44 | 0.27 / 0.50 | 0.38 / 0.77 | 0.37 / 0.90 | |
+| gain nonlinearity, OUT - VREF of -0.5 to +0.5 V, % of 1 V | | 0.011 | 0.010 | 0.009 | 0.025 | 0.035 | |
+| highest / lowest OUT - VREF within 1 % of the gain, V | 0.5 / -0.5 (own) | 0.75 / -0.75 | 0.68 / -0.69 | 0.65 / -0.64 | 0.74 / -0.79 | 0.66 / -0.70 | |
+| input noise 10 Hz to 10 kHz, uVrms | 10 | 4.85 | 4.41 | 5.40 | 5.21 | 5.16 | |
+| input noise 10 Hz to 10 kHz, model, uVrms | | 4.84 | 4.42 | 5.39 | 5.20 | 5.15 | |
+| input noise 10 Hz to 10 kHz, chopped, model estimate, uVrms | | 1.20 | 1.07 | 1.40 | 1.34 | 1.34 | |
+| phase margin in1 / in2, gain 32, deg | 55 | 112 / 115 | 113 / 114 | 113 / 115 | 107 / 111 | 110 / 113 | |
+| phase margin in1 / in2, gain 8, deg | 55 | 90 / 91 | 95 / 96 | 93 / 94 | 84 / 86 | 87 / 88 | |
+| phase margin of diffamp in the front end, deg | 55 | 66.2 | 82.6 | 70.7 | 60.0 | 63.2 | |
+| phase margin of diffamp alone (pm_diff_drawn), deg | 55 | 66.1 | 82.3 | 70.6 | 60.3 | | |
+| phase margin of the VREF buffer, deg | 55 | 76.1 | 107.8 | 86.5 | 62.9 | 70.9 | |
+| common-mode loop of in1 and in2, gain 32 / 8, deg | 55 (own) | 70 / 70 | 80 / 80 | 74 / 74 | 61 / 61 | 66 / 65 | |
+| differential loop of in1 and in2, gain 32 / 8, deg | 55 (own) | 104 / 125 | 114 / 124 | 107 / 127 | 100 / 118 | 103 / 123 | |
+| settling to 0.1 % of 0.5 V, us | 15 | 6.9 | 7.8 | 8.8 | 6.4 | 7.3 | |
+| slew rate in1 and in2, rise / fall, V/us | | 3.6 / 3.2 | | | 4.0 / 3.5 | 3.6 / 3.2 | |
+| slew rate of diffamp, rise / fall, V/us | | 15.4 / 17.5 | | | 18.1 / 19.9 | 16.5 / 17.8 | |
+| slew rate of the VREF buffer, rise / fall, V/us | | 13.7 / 5.8 | | | 13.1 / 6.7 | 12.7 / 6.2 | |
+| supply current, uA | 400 (tt) | 272 | | | | | |
+| recovery after power-up and select changes, us | 15 (own) | 5.1 | 5.7 | 6.5 | 4.9 | 5.6 | |
+| least Vds - Vdsat, switches excepted, mV | 50 (own) | 91 | 87 | 89 | 89 | 65 | |
+| chopper gate on resistance, worst gate, Ohm | 1000 (own) | 61 | 266 | 155 | 40 | 55 | |
+| input offset, mean and 3 sigma, mV (stretch) | 10 | | | | | | -0.25 and 3.31 (20 samples, tt) |
+| input offset, systematic and 3 sigma, model, mV | | 0.00 and 3.85 | | | | | |
+| VDD current in power-down, reference off, nA | 100 (own, tt), 2000 (own) | 2.4 | 0.14 | 11.4 | 694 | 1561 | |
+| wake-up to 0.1 % of 0.5 V, us | 20 (own) | 8.4 | 9.5 | 10.5 | 7.7 | 8.8 | |
+| recovery after PD pulses across CHOP and select changes, us | 20 (own) | 8.1 | 9.2 | 10.2 | 7.5 | 8.6 | |
+| chopped residual offset, input-referred, uV | ±1 (own) | -0.0012 | -0.0026 | -0.0044 | -0.0003 | -0.0017 | mean -0.0041, mean ± 3 sigma within -0.035 and +0.041 |
+| residual floor, CHOP held, uV | 0.1 (own) | 0.0012 | 0.0026 | 0.0044 | 0.0003 | 0.0017 | |
+| chopped gain error, % | 2 (own) | 0.24 | 0.27 | 0.28 | 0.35 | 0.58 | |
+| t_chop, 0.01 % of a 1 V step, us | 20 (own) | 9.2 | 11.3 | 11.8 | 8.7 | 9.8 | |
+| chopped supply gain at 1 MHz, unlocked pairs, dB | -30 (own) | -43.1 | -48.1 | -41.9 | -43.0 | -43.4 | |
 
-At the five corners the residual equals the signed floor within 0.00001 uV, so what is left there
-is the bench's own settling from the operating point and the solver. Over the mismatch samples the
-chopped and held runs differ by up to 0.010 uV (ss_cold, read from their raw files), which is the
-error of the mismatched chopper and the solver together. The offset that the chop removes,
-(D0 + D1)/2, spreads from -2.2 to +1.1 mV over the samples. The chopped supply gain agrees with
-that of the unchopped samples within 0.03 dB, since the chopper does not reverse the ripple.
+The slew bench gave no figure at ss_cold and ss_hot. There the falling edge of the VREF buffer
+is not slew-limited by the bench's own test: its rate over the two halves of 30 to 60 % of the
+step differs by 28 % (ss_cold) and 26 % (ss_hot), against the 25 % that the measurement accepts.
+No row uses the slew rates, and settling and recovery hold at both corners. The nonlinearity
+and the swing come from the swing bench, which runs at the corners only, so they have no
+mismatch figure.
+
+The ADC's sampling switch adds 0.26 % to the gain seen in its held samples, because its hold
+step depends on the signal (-0.83 mV at OUT - VREF of -0.23 V, +0.36 mV at +0.23 V, tt), so the
+gain error from ADC samples reads below that of the gain bench. The same hold step carries a
+1 MHz part of its own. Both are properties of the ADC load, not of the IP. At ss_cold the chopped
+supply gain reads 4.1 dB below the psr bench's -44.0 dB, and the unchopped samples of the same
+run read the same -48.1 dB, so the difference lies in the sampling and not in the chopper.
+
+In power-down every current source has zero gate drive, and what the IP draws is subthreshold
+leakage, which rises by close to three decades from tt to fs_1v98_hot. With the SoC's reference
+on, the IP's own current is within 0.5 % of the figure with it off at every corner (2.423 nA at
+tt), because the reference's 10 uA flows to VSS and is not drawn from VDD_IP. At every corner the chopped residual offset equals the signed floor of the run
+with CHOP held to within 0.00001 uV, so what remains there is the bench's own settling from the
+operating point, not the chopper. Over the 50 mismatch samples the offset that the chop removes,
+(D0 + D1)/2, spreads from -1.9 to +0.5 mV. The chopped supply gain agrees with that of the
+unchopped samples of the same run within 0.03 dB, since the chopper does not reverse the ripple.
+The chopped noise is an estimate of the model from the .noise density of each source, weighted
+by the transfer of (D0 - D1)/2 with D0 and D1 20 us apart, because ngspice's devices make no
+noise in a transient.
+
+Both stretch rows are met. Above 10 MHz the supply gain rises and reaches -8 dB at ss_cold at
+100 MHz. The model's offset spread comes from 20 copies of each op-amp in one deck, and is 1.2
+times the 3 sigma of the 20 whole-circuit samples of the offset bench. `signoff/pending` lists
+only the cells still to be drawn (inamp, vref and bias) and the macro. The crossings of the
+supply, temperature and process ranges are recorded in doc/crossings.rst for the first release
+(the commits it names), and every row of that release is met at each of them. They have not been
+run again with the chopper and the power-down switches.
 
 ## Model
 
