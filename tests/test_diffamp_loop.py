@@ -1,32 +1,12 @@
-import pathlib
-import subprocess
-
 import pytest
 
+from casedeck import CASES, figures, run_case
 from tickbridge import post
-
-CASES = pathlib.Path(__file__).parent / "cases"
-SPICEINIT = "set num_threads=1\n"
 
 # the case deck's two-pole loop, solved analytically (lowest frequency 10 Hz)
 MARGIN_DEG = 57.58
 UNITY_HZ = 375.4e3
 LOOP_LOW_DB = 52.40
-
-
-def run_case(folder, text):
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.cir").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stdout + result.stderr
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        name, _, number = line.partition(" = ")
-        values[name] = float(number)
-    return values
 
 
 @pytest.fixture

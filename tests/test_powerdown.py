@@ -1,34 +1,14 @@
 import math
-import pathlib
-import subprocess
 
 import pytest
 
+from casedeck import CASES, figures, run_case
 from tickbridge import post
-
-CASES = pathlib.Path(__file__).parent / "cases"
-SPICEINIT = "set num_threads=1\n"
 
 # exponential settling into a 0.5 mV band
 WAKE_US = 1.0 * math.log(0.5 / 0.5e-3)
 RECOVER_PD1_US = 0.5 * math.log(0.425 / 0.5e-3)
 RECOVER_PD2_US = 2.0 * math.log(0.625 / 0.5e-3)
-
-
-def run_case(folder, text):
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.cir").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stdout + result.stderr
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        name, equals, number = line.partition(" = ")
-        if equals:
-            values[name] = float(number)
-    return values
 
 
 @pytest.fixture
