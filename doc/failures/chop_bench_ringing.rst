@@ -4,8 +4,9 @@ Ringing in the chop benches
 The first corner runs of the chop bench stopped at ss_cold, ss_hot, ff_hot and fs_1v98_hot. The
 t_chop measure found that OUT - VREF differed between its last two ripple periods by 459 uV
 (ss_cold), 100 uV (ss_hot), 387 uV (ff_hot) and 516 uV (fs_1v98_hot), against the 10 uV that it
-accepts, at the end of the record, 21 us after the toggle. At tt it passed. In the same runs the residual offset bench read
--0.0318 uV at ff_hot, where the run with CHOP held read a floor of 0.0005 uV.
+accepts, at the end of the record, 21 us after the toggle. At tt it passed. In the same runs the
+residual offset bench read -0.0318 uV at ff_hot, where the run with CHOP held read a floor of
+0.0005 uV.
 
 Cause: the trapezoidal rule rang. The differences alternate in sign from one 5 ns step to the next,
 and sit mostly after the edges of the aggressor and of the ADC's sampling switch. Under the gear
