@@ -61,7 +61,7 @@ op-amp has zero gate drive, and the VREF divider is opened at its VDD end by a p
 OUT and VREF are not driven in power-down, so the ADC must not sample them. The SoC's 10 uA
 reference is expected to be off in power-down. With it on, its current flows to VSS through the
 IP and is not counted as the IP's own. After PD falls, OUT - VREF is within 0.1 % of its value
-in the wake-up time of the results table, which the VREF filter and the bias line filters set.
+in the wake-up time of the results table.
 
 ## Chopped input
 
