@@ -285,10 +285,11 @@ def locked_pair(run, toggle):
 
 
 def pin_ripple(run, start, stop):
+    """Phasor of the 1 MHz ripple at the VDD pin over whole periods from start; the aggressor must be on."""
     periods = int(round((stop - start) * RIPPLE))
-    ripple = abs(measure.fourier_phasor(run.scale, run["v(vdd)"], RIPPLE, start, periods))
-    if ripple < 1e-3:
-        raise SystemExit(f"the 1 MHz ripple at VDD is {ripple * 1e3:.3f} mV: the aggressor is off")
+    ripple = measure.fourier_phasor(run.scale, run["v(vdd)"], RIPPLE, start, periods)
+    if abs(ripple) < 1e-3:
+        raise SystemExit(f"the 1 MHz ripple at VDD is {abs(ripple) * 1e3:.3f} mV: the aggressor is off")
     return ripple
 
 
@@ -302,7 +303,7 @@ def chop_offset():
     if abs(start_held - start) > 1e-9 or abs(stop_held - stop) > 1e-9:
         raise SystemExit("chop_offset: the two runs sample at different instants")
 
-    show("ripple_1m_mv", pin_ripple(chopped, start, stop) * 1e3, 4)
+    show("ripple_1m_mv", abs(pin_ripple(chopped, start, stop)) * 1e3, 4)
     show("residual_uv", (d0 - d1) / 2 / GAIN * 1e6, 4)
     show("floor_uv", abs(h0 - h1) / 2 / GAIN * 1e6, 4)
     show("offset_mv", (d0 + d1) / 2 / GAIN * 1e3, 4)
@@ -342,8 +343,7 @@ def chop():
         raise SystemExit(f"chop_unlocked.raw: {len(low)} and {len(high)} samples, {ADC_SAMPLES} needed in each window")
     first, second = instants[low], instants[high]
     periods = int((second[-1] - first[0]) * RIPPLE)
-    ripple = measure.fourier_phasor(run.scale, run["v(vdd)"], RIPPLE, first[0], periods)
-    pin_ripple(run, first[0], first[0] + periods / RIPPLE)
+    ripple = pin_ripple(run, first[0], first[0] + periods / RIPPLE)
     supply, offset = measure.pair_tone_gain(first, second, (held[low] - held[high]) / 2, RIPPLE, ripple)
     show("supply_gain_1m_db", measure.db(supply), 4)
     show("supply_gain_1m_unchopped_db", measure.db(measure.sine_fit(first, held[low], RIPPLE)[1] / ripple), 4)
