@@ -79,9 +79,10 @@ is:
 Each toggle steps OUT - VREF by twice the signal, up to 1 V at full scale, and t_chop is the
 settling of that step to 0.01 %. The SoC may use the limit of 20 us or the worst figure of the
 results table. With a timing that is not locked to the ripple, the ripple stays in each pair and
-averages down over many pairs, and the chopped supply gain of the results table applies. The
-gates are 40 um wide, for about 270 Ohm at ss_cold, so that the difference between the two
-conducting paths turns little of the bridge's common-mode ripple into a differential input.
+averages down over many pairs, and the chopped supply gain of the results table applies. The gates
+are 40 um wide, for 266 Ohm at ss_cold in the sign-off run at 6edbcee, so that the difference
+between the two conducting paths turns little of the bridge's common-mode ripple into a
+differential input.
 
 Two benches show the chop on the whole circuit with the ADC load and the 10 mVpp aggressor on.
 Both start from the operating point with CHOP low and use an ADC clock of 1 MHz that holds for
@@ -107,7 +108,8 @@ the 1 MHz gain of the first window alone as `supply_gain_1m_unchopped_db`.
 Both decks integrate by the gear method, because with the trapezoidal rule OUT rang after the
 ADC's switch edges (the failure note "Ringing in the chop benches"). The residual bench keeps
 ngspice's default tolerances and steps of 5 ns at most. The run with CHOP held shows what the
-bench resolves: its floor is 0.004 uV at most at the five corners, against a row of 0.1 uV.
+bench resolves: its floor is 0.004 uV at most at the five corners in the sign-off run at 6edbcee,
+against a row of 0.1 uV.
 
 ## Results
 
