@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python3
 # the post scripts and checks that signoff runs call python3 from PATH
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: bench opcheck test signoff crossings layout extract datasheet clean
+.PHONY: bench opcheck test signoff crossings layout plots extract datasheet clean
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
@@ -39,8 +39,15 @@ crossings: layout $(VENV)/.done
 	done
 	$(PYTHON) crossings/table.py write --run build/crossings --out doc/crossings.rst
 
+DRAWN := diffamp
+
 layout:
-	$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module} layout/diffamp.py
+	for cell in $(DRAWN); do \
+	  $${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module} layout/$$cell.py || exit 1; \
+	done
+
+plots: layout
+	for cell in $(DRAWN); do $$PYTHON_EXE layout/plot.py $$cell || exit 1; done
 
 extract: layout $(VENV)/.done
 	signoff extract signoff/diffamp.toml diffamp

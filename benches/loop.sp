@@ -5,14 +5,11 @@ Tick-Bridge loop gain of each op-amp in its own loop and load, Tian's method
 * the top level, wired as in tickbridge, with a break at each op-amp output
 .param vb1=0 ib1=0 vb2=0 ib2=0 vb3=0 ib3=0 vb4=0 ib4=0
 xbias VDD_IP VSS_IP IBIAS PD VBN_IN IB_DIFF IB_VREF bias
-xchop VDD_IP VSS_IP INP INN CHOP IN1 IN2 chopper
-xin1 VDD_IP VSS_IP IN1 FB1 D1 VBN_IN PD opamp_n
+xinamp VDD_IP VSS_IP INP INN VBN_IN PD CHOP SEL8 SEL32 D1 D2 O1 O2 inamp
 Vb1 D1 O1 dc 0 ac {vb1}
 Ib1 0 O1 dc 0 ac {ib1}
-xin2 VDD_IP VSS_IP IN2 FB2 D2 VBN_IN PD opamp_n
 Vb2 D2 O2 dc 0 ac {vb2}
 Ib2 0 O2 dc 0 ac {ib2}
-xgain VDD_IP VSS_IP O1 O2 FB1 FB2 SEL8 SEL32 gainnet
 xvref VDD_IP VSS_IP IB_VREF VREF SVREF PD vref
 Vb3 VREF SVREF dc 0 ac {vb3}
 Ib3 0 SVREF dc 0 ac {ib3}

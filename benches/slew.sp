@@ -6,10 +6,7 @@ Tick-Bridge slew rate of each op-amp on a large step in the whole circuit
 * the sense side is light, so it takes the step and the op-amp has to slew its own output.
 .param stepdiff=1 stepvref=0.4 tsense=20n
 xbias VDD_IP VSS_IP IBIAS PD VBN_IN IB_DIFF IB_VREF bias
-xchop VDD_IP VSS_IP INP INN CHOP IN1 IN2 chopper
-xin1 VDD_IP VSS_IP IN1 FB1 O1 VBN_IN PD opamp_n
-xin2 VDD_IP VSS_IP IN2 FB2 O2 VBN_IN PD opamp_n
-xgain VDD_IP VSS_IP O1 O2 FB1 FB2 SEL8 SEL32 gainnet
+xinamp VDD_IP VSS_IP INP INN VBN_IN PD CHOP SEL8 SEL32 O1 O2 O1 O2 inamp
 xvref VDD_IP VSS_IP IB_VREF VREF SVREF PD vref
 Vsvref VREF SVREF pulse(0 {stepvref} 13u {tsense} {tsense} 3u 1)
 xdiff VDD_IP VSS_IP O1 O2 VREF OUT SOUT IB_DIFF diffamp

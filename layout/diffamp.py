@@ -1,17 +1,18 @@
-import os
-import subprocess
-from pathlib import Path
-
 import klayout.db as db
 
-ROOT = Path(__file__).resolve().parents[1]
-BUILD = ROOT / "build" / "layout"
-UNITS = BUILD / "units.gds"
-OUTPUT = BUILD / "diffamp.gds"
+from draw import (BUILD, MET1, MET2, OPAMP_P_NETS, Drawing, opamp_p_column, place, resistor_pins,
+                  units)
 
-DIFF = (65, 20)
-MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
-LABEL = {MET2: (69, 5), MET3: (70, 5)}
+UNITS = {
+    # guard rings get metal on their left and right sides so that the script can tie them
+    "pmirror": "sky130_fd_pr__pfet_01v8_lvt w 16 l 2 nf 36 m 1 viagl 100 viagr 100",
+    "ppair": "sky130_fd_pr__pfet_01v8_lvt w 17.5 l 1.25 nf 16 m 1 viagl 100 viagr 100",
+    "nmirror": "sky130_fd_pr__nfet_01v8_lvt w 3.75 l 2 nf 8 m 1 viagl 100 viagr 100",
+    "nstage": "sky130_fd_pr__nfet_01v8_lvt w 12.5 l 2 nf 4 m 1 viagl 100 viagr 100",
+    "rgain": "sky130_fd_pr__res_high_po_1p41 w 1.41 l 107.34 nx 14 m 1 viagl 100 viagr 100",
+    "rz": "sky130_fd_pr__res_high_po_1p41 w 1.41 l 31.36 nx 1 m 1 viagl 100 viagr 100",
+    "cc": "sky130_fd_pr__cap_mim_m3_1 w 25.85 l 25.85 m 1",
+}
 
 # common-centroid resistor row, dummies at both ends
 # each resistor is split into two segments at mirrored places, joined across the top
@@ -23,159 +24,7 @@ SEGMENTS = {
 }
 BOTTOM_TRACKS = ["P", "N", "VSS", "INP", "REF", "INN", "SENSE"]
 TOP_TRACKS = ["R1", "R3", "R5", "R7", "R9", "R11"]
-
-# mirror row: two half-width fingers a unit, one drain strip between them, mirrored about the middle
-PMIRROR_HALF = ["OUT", "TAIL", "OUT", "TAIL", "OUT", "OUT", "TAIL", "OUT", "IB"]
-PMIRROR_DRAINS = PMIRROR_HALF + PMIRROR_HALF[::-1]
-# input pair ABBA ABBA, A is XM1 (gate N, drain D1), B is XM2 (gate P, drain X)
-PPAIR_DRAINS = ["D1", "X", "X", "D1", "D1", "X", "X", "D1"]
-NMIRROR_DRAINS = ["D1", "X", "X", "D1"]
-NSTAGE_DRAINS = ["OUT", "OUT"]
-
-TRUNKS = ["P", "N", "VSS", "Z", "X", "D1", "OUT", "TAIL", "IB", "VDD"]
 PORTS_ON_TRUNKS = ["VSS", "VDD", "IB", "OUT"]
-
-
-def generate_units():
-    BUILD.mkdir(parents=True, exist_ok=True)
-    for stale in (UNITS, OUTPUT):
-        stale.unlink(missing_ok=True)
-    rc = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    log = BUILD / "units.log"
-    with open(log, "w") as handle:
-        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "layout/units.tcl"],
-                       cwd=ROOT, stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT, check=True)
-    if not UNITS.exists():
-        raise SystemExit(f"magic wrote no {UNITS}, see {log}")
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-class Drawing:
-    def __init__(self, layout, top):
-        self.layout = layout
-        self.top = top
-        self.trunk_x = {}
-        self.trunk_span = {}
-        self.straps = []
-
-    def box(self, layer, x1, y1, x2, y2):
-        index = self.layout.layer(*layer)
-        x1, y1, x2, y2 = (snap(value) for value in (x1, y1, x2, y2))
-        self.top.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def square(self, layer, x, y, half):
-        x, y = snap(x), snap(y)
-        self.box(layer, x - half, y - half, x + half, y + half)
-
-    def via1(self, x, y):
-        self.square(VIA1, x, y, 0.075)
-        self.square(MET1, x, y, 0.16)
-        self.square(MET2, x, y, 0.16)
-
-    def via2(self, x, y):
-        self.square(VIA2, x, y, 0.1)
-        self.square(MET2, x, y, 0.25)
-        self.square(MET3, x, y, 0.25)
-
-    def via3(self, x, y):
-        self.square(VIA3, x, y, 0.1)
-        self.square(MET3, x, y, 0.25)
-        self.square(MET4, x, y, 0.25)
-
-    def label(self, layer, name, x, y):
-        index = self.layout.layer(*LABEL[layer])
-        self.top.shapes(index).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
-
-    def strap(self, net, y, x_far, vias=()):
-        """met2 from the net's trunk to x_far at y, with via1 at each x in vias"""
-        x = self.trunk_x[net]
-        strap = db.DBox(min(x - 0.5, x_far), y - 0.25, max(x + 0.5, x_far), y + 0.25)
-        for other, box in self.straps:
-            if other != net and box.enlarged(0.2, 0.2).overlaps(strap):
-                raise SystemExit(f"strap of {net} at y={y:.2f} runs into {other}")
-        self.straps.append((net, strap))
-        self.box(MET2, strap.left, strap.bottom, strap.right, strap.top)
-        self.via2(x, y)
-        for via_x in vias:
-            self.via1(via_x, y)
-        self.trunk_span.setdefault(net, []).append(y)
-
-    def trunks(self):
-        for net, ys in self.trunk_span.items():
-            x = self.trunk_x[net]
-            self.box(MET3, x - 0.5, min(ys) - 0.5, x + 0.5, max(ys) + 0.5)
-            if net in PORTS_ON_TRUNKS:
-                self.label(MET3, net, x, min(ys))
-
-
-def met1_shapes(layout, cell):
-    index = layout.find_layer(*MET1)
-    return [shape.dbbox() for shape in cell.shapes(index).each()]
-
-
-def mos_pins(layout, cell):
-    diff = cell.dbbox_per_layer(layout.find_layer(*DIFF))
-    bars, ring, top, bottom = [], [], [], []
-    for box in met1_shapes(layout, cell):
-        if box.height() > box.width():
-            inside = diff.left < box.center().x < diff.right
-            (bars if inside else ring).append(box)
-        elif box.center().y > 0:
-            top.append(box)
-        else:
-            bottom.append(box)
-    order = lambda boxes: sorted(boxes, key=lambda box: box.center().x)
-    return order(bars), order(ring), order(top), order(bottom)
-
-
-def resistor_pins(layout, cell):
-    ring, top, bottom = [], [], []
-    for box in met1_shapes(layout, cell):
-        if box.width() < 0.5:
-            ring.append(box)
-        elif box.center().y > 0:
-            top.append(box)
-        else:
-            bottom.append(box)
-    order = lambda boxes: sorted(boxes, key=lambda box: box.center().x)
-    return order(ring), order(top), order(bottom)
-
-
-def place(drawing, cell, x, y):
-    drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
-    return db.DTrans(db.DVector(x, y))
-
-
-def mos(drawing, cell, x, y, drains, source, body, gates, straps):
-    """a multi-finger MOS: strips alternate source and drain, drains listed left to right"""
-    shift = place(drawing, cell, x, y)
-    bars, ring, top, bottom = (
-        [shift * box for box in boxes] for boxes in mos_pins(drawing.layout, cell))
-    if len(bars) != 2 * len(drains) + 1 or len(top) != 2 * len(drains):
-        raise SystemExit(f"{cell.name}: {len(bars)} strips and {len(top)} gates, not as expected")
-    right = ring[-1].right
-    for net, offset in straps.items():
-        vias = []
-        if net == source:
-            vias += [bar.center().x for bar in bars[0::2]]
-        vias += [bar.center().x for k, bar in enumerate(bars[1::2]) if drains[k] == net]
-        if net == body:
-            vias.append(ring[0].center().x)
-        drawing.strap(net, y + offset, right, vias)
-
-    # gates: each finger takes its drain strip's device
-    gate_nets = gates if isinstance(gates, dict) else {"top": gates}
-    for side, net in gate_nets.items():
-        pads = top if side == "top" else bottom
-        if isinstance(net, tuple):
-            net, members = net
-            chosen = [pad for finger, pad in enumerate(pads) if drains[finger // 2] in members]
-        else:
-            chosen = pads
-        drawing.strap(net, pads[0].center().y, right, [pad.center().x for pad in chosen])
 
 
 def resistor_row(drawing, cell, x, y):
@@ -221,76 +70,22 @@ def resistor_row(drawing, cell, x, y):
 
 
 def main():
-    generate_units()
-    layout = db.Layout()
-    layout.read(str(UNITS))
-    layout.delete_cell(layout.cell("units").cell_index())
-    cells = {name: layout.cell(f"diffamp_{name}") for name in
-             ("pmirror", "ppair", "nmirror", "nstage", "rgain", "rz", "cc")}
+    layout, cells = units("diffamp", UNITS)
     top = layout.create_cell("diffamp")
-    drawing = Drawing(layout, top)
+    drawing = Drawing(layout, top, PORTS_ON_TRUNKS)
 
     # resistor row on the left, trunks in a channel, op-amp in a column on the right
     row = cells["rgain"].dbbox()
     row_x, row_y = -row.left, 12 - row.bottom
     channel = row_x + row.right + 3
-    for k, net in enumerate(TRUNKS):
+    for k, net in enumerate(OPAMP_P_NETS):
         drawing.trunk_x[net] = channel + 1 + 2 * k
-    column = channel + 2 * len(TRUNKS) + 3
+    column = channel + 2 * len(OPAMP_P_NETS) + 3
     resistor_row(drawing, cells["rgain"], row_x, row_y)
-
-    # miller compensation: rz beside cc
-    rz, cc = cells["rz"].dbbox(), cells["cc"].dbbox()
-    y = 14 + rz.height() / 2
-    rz_x = column - rz.left
-    shift = place(drawing, cells["rz"], rz_x, y)
-    ring, top_end, bottom_end = ([shift * box for box in boxes] for boxes in resistor_pins(layout, cells["rz"]))
-    drawing.strap("X", top_end[0].center().y, top_end[0].center().x + 0.25, [top_end[0].center().x])
-    drawing.strap("Z", bottom_end[0].center().y, bottom_end[0].center().x + 0.25, [bottom_end[0].center().x])
-    drawing.strap("VSS", y, ring[0].center().x + 0.25, [ring[0].center().x])
-
-    cc_x = rz_x + rz.right + 4 - cc.left
-    place(drawing, cells["cc"], cc_x, y)
-    plate = cc_x + cc.left
-    # bottom plate (met3) to OUT through a tab, top plate (met4) to Z through a via stack kept
-    # 2 um clear of the bottom plate
-    drawing.box(MET3, plate - 2.75, y - 8.5, plate + 0.5, y - 7.5)
-    drawing.strap("OUT", y - 8, plate - 2.25)
-    drawing.via2(plate - 2.25, y - 8)
-    top_plate = cells["cc"].dbbox_per_layer(layout.find_layer(*MET4))
-    drawing.box(MET4, plate - 2.75, y + 7.5, cc_x + top_plate.left + 0.9, y + 8.5)
-    drawing.via3(plate - 2.25, y + 8)
-    drawing.strap("Z", y + 8, plate - 2.25)
-    drawing.via2(plate - 2.25, y + 8)
-    y += rz.height() / 2 + 3
-
-    # nmos second stage and mirror
-    box = cells["nstage"].dbbox()
-    y -= box.bottom
-    mos(drawing, cells["nstage"], column - box.left, y, NSTAGE_DRAINS, "VSS", "VSS", "X",
-        {"VSS": -3, "OUT": 3})
-    y += box.top + 3
-    box = cells["nmirror"].dbbox()
-    y -= box.bottom
-    mos(drawing, cells["nmirror"], column - box.left, y, NMIRROR_DRAINS, "VSS", "VSS", "D1",
-        {"VSS": -1.2, "D1": 0, "X": 1.2})
-    y += box.top + 3
-
-    # input pair in its own well, tied to TAIL
-    box = cells["ppair"].dbbox()
-    y -= box.bottom
-    mos(drawing, cells["ppair"], column - box.left, y, PPAIR_DRAINS, "TAIL", "TAIL",
-        {"top": ("N", ("D1",)), "bottom": ("P", ("X",))}, {"TAIL": -5, "D1": 0, "X": 5})
-    y += box.top + 3
-
-    # pmos mirror row
-    box = cells["pmirror"].dbbox()
-    y -= box.bottom
-    mos(drawing, cells["pmirror"], column - box.left, y, PMIRROR_DRAINS, "VDD", "VDD", "IB",
-        {"VDD": -6, "IB": -2, "TAIL": 2, "OUT": 6})
+    opamp_p_column(drawing, cells, column, 12)
 
     drawing.trunks()
-    layout.write(str(OUTPUT))
+    layout.write(str(BUILD / "diffamp.gds"))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 import os
 import struct
+import sys
 import zlib
 from pathlib import Path
 
@@ -7,8 +8,6 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
-GDS = ROOT / "build" / "layout" / "diffamp.gds"
-PNG = ROOT / "doc" / "diffamp_layout.png"
 PROPERTIES = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 WIDTH = 900
 
@@ -23,10 +22,15 @@ def add_text(path, key, text):
 
 
 def main():
-    if not GDS.exists():
-        raise SystemExit(f"{GDS} is missing: run make layout first")
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: layout/plot.py CELL")
+    cell = sys.argv[1]
+    gds = ROOT / "build" / "layout" / f"{cell}.gds"
+    png = ROOT / "doc" / f"{cell}_layout.png"
+    if not gds.exists():
+        raise SystemExit(f"{gds} is missing: run make layout first")
     view = lay.LayoutView()
-    view.load_layout(str(GDS), True)
+    view.load_layout(str(gds), True)
     view.load_layer_props(str(PROPERTIES))
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -35,8 +39,8 @@ def main():
     view.zoom_fit()
     box = view.box()
     height = int(WIDTH * box.height() / box.width())
-    view.save_image(str(PNG), WIDTH, height)
-    add_text(PNG, "Software", "layout/plot.py from build/layout/diffamp.gds")
+    view.save_image(str(png), WIDTH, height)
+    add_text(png, "Software", f"layout/plot.py from build/layout/{cell}.gds")
 
 
 if __name__ == "__main__":

@@ -1,3 +1,5 @@
+.include opamp_p.spice
+
 .subckt diffamp VDD VSS INP INN REF OUT SENSE IB
 
 XOP VDD VSS P N OUT IB opamp_p

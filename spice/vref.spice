@@ -1,3 +1,5 @@
+.include opamp_vref.spice
+
 .subckt vref VDD VSS IB VREF SENSE PD
 
 * divider, 400k a side in four 100k segments, narrow since it only sets VREF

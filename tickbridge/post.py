@@ -54,7 +54,7 @@ def psr():
 
     # chopper path: the bridge's common-mode ripple turned differential between the pins and the
     # pair's gates, by the gates' difference and the pairs' input capacitance, times the signal gain
-    added = (supply["v(xdut.in1)"] - supply["v(xdut.in2)"]) - (supply["v(inp)"] - supply["v(inn)"])
+    added = (supply["v(xdut.xinamp.in1)"] - supply["v(xdut.xinamp.in2)"]) - (supply["v(inp)"] - supply["v(inn)"])
     show("chopper_path_1m_db", measure.db(at(supply, added / ripple, 1e6) * at(signal, gain, 1e6)))
 
     ground = load("psr_ground.raw")
@@ -137,14 +137,32 @@ def loop():
         show(f"loop_1k_{label}_db", measure.db(value), 4)
 
 
-def diffamp_loop():
-    runs = [load("diffamp_loop_v.raw"), load("diffamp_loop_i.raw")]
+def inamp_loop():
+    """in1 and in2 of the drawn input stage alone, each loop and the pair's two modes at both gains"""
+    for name in ("in1_32", "in2_32", "in1_8", "in2_8", "cm_32", "dm_32", "cm_8", "dm_8"):
+        frequency, loop = loop_gain(name)
+        margin, unity = measure.phase_margin(frequency, loop)
+        show(f"pm_{NAMES[name]}_deg", margin, 4)
+        show(f"ugf_{NAMES[name]}_mhz", unity / 1e6, 4)
+
+
+def buffer_loop(prefix, label=""):
+    """one op-amp alone in its own loop, broken between OUT and SENSE"""
+    runs = [load(f"{prefix}_v.raw"), load(f"{prefix}_i.raw")]
     vectors = [run[probe] for run in runs for probe in ("v(out)", "v(sense)", "i(vb)")]
     loop = measure.tian_loop_gain(*vectors)
     margin, unity = measure.phase_margin(runs[0].scale, loop)
-    show("pm_deg", margin, 4)
-    show("ugf_mhz", unity / 1e6, 4)
-    show("loop_1k_db", measure.db(loop[0]), 4)
+    show(f"pm_{label}deg", margin, 4)
+    show(f"ugf_{label}mhz", unity / 1e6, 4)
+    show(f"loop_1k_{label}db", measure.db(loop[0]), 4)
+
+
+def diffamp_loop():
+    buffer_loop("diffamp_loop")
+
+
+def vref_loop():
+    buffer_loop("vref_loop", "vref_")
 
 
 def window(time, values, start, stop):
@@ -436,7 +454,8 @@ def powerdown():
 
 
 BENCHES = {"psr": psr, "swing": swing, "loop": loop, "step": step, "main": main_function, "modes": modes,
-           "diffamp_loop": diffamp_loop, "slew": slew, "powerdown": powerdown, "chop_offset": chop_offset,
+           "diffamp_loop": diffamp_loop, "inamp_loop": inamp_loop, "vref_loop": vref_loop, "slew": slew,
+           "powerdown": powerdown, "chop_offset": chop_offset,
            "chop": chop}
 
 if __name__ == "__main__":

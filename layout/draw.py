@@ -1,0 +1,252 @@
+"""Drawing steps shared by the cell scripts: units from the kit's Magic generators, placed and
+wired in klayout.db."""
+
+import os
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "layout"
+
+DIFF = (65, 20)
+LI, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (67, 20), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
+LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+UNIT_PROC = """\
+proc unit {name device args} {
+    set before [cellname list children UNITS]
+    box 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    foreach child [cellname list children UNITS] {
+        if {[lsearch $before $child] < 0} { cellname rename $child $name }
+    }
+}
+"""
+
+
+def units(cell, devices):
+    """Each unit drawn by the kit's generator as the cell {cell}_{name}, read into a new layout.
+    devices maps a unit's name to the generator's device and arguments."""
+    BUILD.mkdir(parents=True, exist_ok=True)
+    holder = f"{cell}_units"
+    gds, output = BUILD / f"{holder}.gds", BUILD / f"{cell}.gds"
+    for stale in (gds, output):
+        stale.unlink(missing_ok=True)
+    lines = [f"load {holder}", UNIT_PROC.replace("UNITS", holder)]
+    lines += [f"unit {cell}_{name} {spec}" for name, spec in devices.items()]
+    lines += [f"gds write {gds}", "quit -noprompt"]
+    script = BUILD / f"{holder}.tcl"
+    script.write_text("\n".join(lines) + "\n")
+
+    rc = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    log = BUILD / f"{holder}.log"
+    with open(log, "w") as handle:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+                       cwd=BUILD, stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT, check=True)
+    if not gds.exists():
+        raise SystemExit(f"magic wrote no {gds}, see {log}")
+    layout = db.Layout()
+    layout.read(str(gds))
+    layout.delete_cell(layout.cell(holder).cell_index())
+    return layout, {name: layout.cell(f"{cell}_{name}") for name in devices}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Drawing:
+    def __init__(self, layout, top, ports=()):
+        self.layout = layout
+        self.top = top
+        self.ports = ports
+        self.trunk_x = {}
+        self.trunk_span = {}
+        self.straps = []
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*layer)
+        x1, y1, x2, y2 = (snap(value) for value in (x1, y1, x2, y2))
+        self.top.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, half):
+        x, y = snap(x), snap(y)
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def via1(self, x, y):
+        self.square(VIA1, x, y, 0.075)
+        self.square(MET1, x, y, 0.16)
+        self.square(MET2, x, y, 0.16)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, 0.1)
+        self.square(MET2, x, y, 0.25)
+        self.square(MET3, x, y, 0.25)
+
+    def via3(self, x, y):
+        self.square(VIA3, x, y, 0.1)
+        self.square(MET3, x, y, 0.25)
+        self.square(MET4, x, y, 0.25)
+
+    def label(self, layer, name, x, y):
+        index = self.layout.layer(*LABEL[layer])
+        self.top.shapes(index).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+
+    def strap(self, net, y, x_far, vias=()):
+        """met2 from the net's trunk to x_far at y, with via1 at each x in vias"""
+        x = self.trunk_x[net]
+        strap = db.DBox(min(x - 0.5, x_far), y - 0.25, max(x + 0.5, x_far), y + 0.25)
+        for other, box in self.straps:
+            if other != net and box.enlarged(0.2, 0.2).overlaps(strap):
+                raise SystemExit(f"strap of {net} at y={y:.2f} runs into {other}")
+        self.straps.append((net, strap))
+        self.box(MET2, strap.left, strap.bottom, strap.right, strap.top)
+        self.via2(x, y)
+        for via_x in vias:
+            self.via1(via_x, y)
+        self.trunk_span.setdefault(net, []).append(y)
+
+    def trunks(self):
+        """met3 trunks over the span of their straps, the cell's ports labelled at the lowest"""
+        for net, ys in self.trunk_span.items():
+            x = self.trunk_x[net]
+            self.box(MET3, x - 0.5, min(ys) - 0.5, x + 0.5, max(ys) + 0.5)
+            if net in self.ports:
+                self.label(MET3, net, x, min(ys))
+
+
+def met1_shapes(layout, cell):
+    index = layout.find_layer(*MET1)
+    return [shape.dbbox() for shape in cell.shapes(index).each()]
+
+
+def mos_pins(layout, cell):
+    diff = cell.dbbox_per_layer(layout.find_layer(*DIFF))
+    bars, ring, top, bottom = [], [], [], []
+    for box in met1_shapes(layout, cell):
+        if box.height() > box.width():
+            inside = diff.left < box.center().x < diff.right
+            (bars if inside else ring).append(box)
+        elif box.center().y > 0:
+            top.append(box)
+        else:
+            bottom.append(box)
+    order = lambda boxes: sorted(boxes, key=lambda box: box.center().x)
+    return order(bars), order(ring), order(top), order(bottom)
+
+
+def resistor_pins(layout, cell):
+    ring, top, bottom = [], [], []
+    for box in met1_shapes(layout, cell):
+        if box.width() < 0.5:
+            ring.append(box)
+        elif box.center().y > 0:
+            top.append(box)
+        else:
+            bottom.append(box)
+    order = lambda boxes: sorted(boxes, key=lambda box: box.center().x)
+    return order(ring), order(top), order(bottom)
+
+
+def place(drawing, cell, x, y):
+    drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+    return db.DTrans(db.DVector(x, y))
+
+
+def mos(drawing, cell, x, y, drains, source, body, gates, straps):
+    """a multi-finger MOS: strips alternate source and drain, drains listed left to right"""
+    shift = place(drawing, cell, x, y)
+    bars, ring, top, bottom = (
+        [shift * box for box in boxes] for boxes in mos_pins(drawing.layout, cell))
+    if len(bars) != 2 * len(drains) + 1 or len(top) != 2 * len(drains):
+        raise SystemExit(f"{cell.name}: {len(bars)} strips and {len(top)} gates, not as expected")
+    right = ring[-1].right
+    for net, offset in straps.items():
+        vias = []
+        if net == source:
+            vias += [bar.center().x for bar in bars[0::2]]
+        vias += [bar.center().x for k, bar in enumerate(bars[1::2]) if drains[k] == net]
+        if net == body:
+            vias.append(ring[0].center().x)
+        drawing.strap(net, y + offset, right, vias)
+
+    # gates: each finger takes its drain strip's device
+    gate_nets = gates if isinstance(gates, dict) else {"top": gates}
+    for side, net in gate_nets.items():
+        pads = top if side == "top" else bottom
+        if isinstance(net, tuple):
+            net, members = net
+            chosen = [pad for finger, pad in enumerate(pads) if drains[finger // 2] in members]
+        else:
+            chosen = pads
+        drawing.strap(net, pads[0].center().y, right, [pad.center().x for pad in chosen])
+
+
+# the two-stage pmos-input op-amp of opamp_p and opamp_vref
+# mirror row: two half-width fingers a unit, one drain strip between them, mirrored about the middle
+PMIRROR_HALF = ["OUT", "TAIL", "OUT", "TAIL", "OUT", "OUT", "TAIL", "OUT", "IB"]
+PMIRROR_DRAINS = PMIRROR_HALF + PMIRROR_HALF[::-1]
+# input pair ABBA ABBA, A is XM1 (gate N, drain D1), B is XM2 (gate P, drain X)
+PPAIR_DRAINS = ["D1", "X", "X", "D1", "D1", "X", "X", "D1"]
+NMIRROR_DRAINS = ["D1", "X", "X", "D1"]
+NSTAGE_DRAINS = ["OUT", "OUT"]
+OPAMP_P_NETS = ["P", "N", "VSS", "Z", "X", "D1", "OUT", "TAIL", "IB", "VDD"]
+
+
+def opamp_p_column(drawing, cells, column, y):
+    """Miller network, nmos second stage and mirror, input pair and pmos mirror row, stacked
+    upward from y at x = column, each strapped to the trunks of OPAMP_P_NETS"""
+    layout = drawing.layout
+
+    # miller compensation: rz beside cc
+    rz, cc = cells["rz"].dbbox(), cells["cc"].dbbox()
+    y += 2 + rz.height() / 2
+    rz_x = column - rz.left
+    shift = place(drawing, cells["rz"], rz_x, y)
+    ring, top_end, bottom_end = ([shift * box for box in boxes] for boxes in resistor_pins(layout, cells["rz"]))
+    drawing.strap("X", top_end[0].center().y, top_end[0].center().x + 0.25, [top_end[0].center().x])
+    drawing.strap("Z", bottom_end[0].center().y, bottom_end[0].center().x + 0.25, [bottom_end[0].center().x])
+    drawing.strap("VSS", y, ring[0].center().x + 0.25, [ring[0].center().x])
+
+    cc_x = rz_x + rz.right + 4 - cc.left
+    place(drawing, cells["cc"], cc_x, y)
+    plate = cc_x + cc.left
+    # bottom plate (met3) to OUT through a tab, top plate (met4) to Z through a via stack kept
+    # 2 um clear of the bottom plate
+    drawing.box(MET3, plate - 2.75, y - 8.5, plate + 0.5, y - 7.5)
+    drawing.strap("OUT", y - 8, plate - 2.25)
+    drawing.via2(plate - 2.25, y - 8)
+    top_plate = cells["cc"].dbbox_per_layer(layout.find_layer(*MET4))
+    drawing.box(MET4, plate - 2.75, y + 7.5, cc_x + top_plate.left + 0.9, y + 8.5)
+    drawing.via3(plate - 2.25, y + 8)
+    drawing.strap("Z", y + 8, plate - 2.25)
+    drawing.via2(plate - 2.25, y + 8)
+    y += rz.height() / 2 + 3
+
+    # nmos second stage and mirror
+    box = cells["nstage"].dbbox()
+    y -= box.bottom
+    mos(drawing, cells["nstage"], column - box.left, y, NSTAGE_DRAINS, "VSS", "VSS", "X",
+        {"VSS": -3, "OUT": 3})
+    y += box.top + 3
+    box = cells["nmirror"].dbbox()
+    y -= box.bottom
+    mos(drawing, cells["nmirror"], column - box.left, y, NMIRROR_DRAINS, "VSS", "VSS", "D1",
+        {"VSS": -1.2, "D1": 0, "X": 1.2})
+    y += box.top + 3
+
+    # input pair in its own well, tied to TAIL
+    box = cells["ppair"].dbbox()
+    y -= box.bottom
+    mos(drawing, cells["ppair"], column - box.left, y, PPAIR_DRAINS, "TAIL", "TAIL",
+        {"top": ("N", ("D1",)), "bottom": ("P", ("X",))}, {"TAIL": -5, "D1": 0, "X": 5})
+    y += box.top + 3
+
+    # pmos mirror row
+    box = cells["pmirror"].dbbox()
+    y -= box.bottom
+    mos(drawing, cells["pmirror"], column - box.left, y, PMIRROR_DRAINS, "VDD", "VDD", "IB",
+        {"VDD": -6, "IB": -2, "TAIL": 2, "OUT": 6})
+    return y + box.top
