@@ -112,7 +112,7 @@ def collect(run, crossings, benches):
             values[crossing, bench] = bench_figures(run / crossing, bench, crossing)
         if "opcheck" in benches:
             text = (runs.run_folder(run / crossing, "opcheck", crossing) / "command.log").read_text()
-            match = re.search(r"worst saturation margin: (\S+)", text)
+            match = re.search(r"worst saturation margin: (.+)", text)
             if not match:
                 raise RunError(f"opcheck at {crossing}: the worst transistor is not named")
             worst[crossing] = match[1]

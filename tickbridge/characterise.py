@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, model, rawfile
-from .opcheck import top_level
+from .opcheck import schematics, top_level
 
 SWEEP = "dec 20 10 100meg"
 LOAD_OHM = 75e3
@@ -18,6 +18,8 @@ ADC_FARAD = 2e-12
 NOISE_SWEEP = "dec 20 10 100k"
 RIPPLE = 1e6
 TIMEOUT = 600
+# the blocks inside the drawn cells, simulated apart from their schematics
+PARTS = ("chopper", "opamp_n", "gainnet", "opamp_p", "opamp_vref")
 
 # next-stage loads of the op-amps: the difference amplifier's input or feedback branch is
 # 50 kOhm into a node held at a third of the swing by two more, 75 kOhm in all, and it returns
@@ -26,6 +28,7 @@ BLOCKS = """\
 * Tick-Bridge model: block characterisation
 .include "{header}"
 .include "{netlist}"
+{blocks}
 
 .param acdd=0 acdiff=0 accm=0 acout=0
 Vdd VDD 0 dc {{vdd}} ac {{acdd}}
@@ -174,6 +177,7 @@ MISMATCH = """\
 * Tick-Bridge model: op-amp offset spread
 .include "{header}"
 .include "{netlist}"
+{blocks}
 
 Vdd VDD 0 {{vdd}}
 Iref VDD IBIAS 10u
@@ -210,7 +214,7 @@ write model_circuit.raw v(out) v(vref) v(vdd) v(xdut.o1) v(xdut.o2)
 """
 
 
-def mismatch_deck(header_text, netlist):
+def mismatch_deck(header_text, netlist, blocks):
     """The spread of each op-amp's offset from copies that draw their own mismatch."""
     if "MC_MM_SWITCH=0" not in header_text:
         raise SystemExit("model: the corner's header does not set MC_MM_SWITCH=0, so mismatch can't be turned on")
@@ -224,7 +228,7 @@ def mismatch_deck(header_text, netlist):
                    f"let spread_vref_{index} = v(vr{index}) - v(half)"]
     prints.append("print " + " ".join(f"spread_{name}_{index}" for name in model.OPAMPS
                                        for index in range(MISMATCH_COPIES)))
-    return MISMATCH.format(header="mismatch_header.spice", netlist=netlist, copies="\n".join(copies),
+    return MISMATCH.format(header="mismatch_header.spice", netlist=netlist, blocks=blocks, copies="\n".join(copies),
                            prints="\n".join(prints))
 
 
@@ -336,14 +340,15 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    blocks = "\n".join(schematics(Path(netlist).read_text(), root, PARTS))
 
-    stdout = run(folder, "model_blocks", BLOCKS.format(header=header, netlist=netlist, sweep=SWEEP,
+    stdout = run(folder, "model_blocks", BLOCKS.format(header=header, netlist=netlist, blocks=blocks, sweep=SWEEP,
                                                         noise_sweep=NOISE_SWEEP,
                                                         load_ohm=LOAD_OHM, adc_farad=ADC_FARAD,
                                                         names=" ".join(OPERATING_POINT)))
     header_text = Path(header).read_text()
     (folder / "mismatch_header.spice").write_text(header_text.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"))
-    spread = spreads(run(folder, "model_mismatch", mismatch_deck(header_text, netlist)))
+    spread = spreads(run(folder, "model_mismatch", mismatch_deck(header_text, netlist, blocks)))
     params = parameters(folder, stdout, corner, spread)
     model.save(params, folder / "model_params.json")
 

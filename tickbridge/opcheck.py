@@ -9,16 +9,17 @@ from pathlib import Path
 LEVELS = (-0.5, 0.0, 0.5)
 GAIN = 32
 KIT_MOS = re.compile(r"sky130_fd_pr__([np])fet_\w+", re.I)
-# switches and their drivers conduct at Vds near zero or are off: the select and chopper gates, the
-# power-down switches of bias, vref and the op-amps, and their inverters
-SWITCHES = re.compile(r"\.xgain\.|\.xchop\.|\.xbias\.x(s\d|p1[np])\.|\.xvref\.xpd\.|\.xin[12]\.xpd[npu]\.")
-# chopper gates by letter, nmos and pmos in parallel: a and b close with CHOP low, c and d with it high
-CHOPPER = re.compile(r"\.xchop\.x([np])([a-d])\.")
+# the deck's nets on the ports of tickbridge, in its port order
+DECK_NETS = ("vdd_ip", "vss_ip", "inp", "inn", "ibias", "sel8", "sel32", "pd", "chop", "out", "vref")
+RAILS = {"n": "vss_ip", "p": "vdd_ip"}
+LOGIC_PINS = ("sel8", "sel32", "pd", "chop")
+# chopper gates by letter: a and b close with CHOP low, c and d with it high
+CHOPPER = {("inp", "in1"): "a", ("inn", "in2"): "b", ("inp", "in2"): "c", ("inn", "in1"): "d"}
 PHASES = {0: "ab", 1: "cd"}
 
 
 def subcircuits(text):
-    """Each subcircuit's instance lines, by lower-case name."""
+    """Each subcircuit's ports and instance lines, by lower-case name."""
     found, name = {}, None
     for line in text.replace("\n+", " ").split("\n"):
         words = line.split()
@@ -27,23 +28,61 @@ def subcircuits(text):
         head = words[0].lower()
         if head == ".subckt":
             name = words[1].lower()
-            found[name] = []
+            found[name] = ([word.lower() for word in words[2:] if "=" not in word], [])
         elif head == ".ends":
             name = None
         elif name and head[0] == "x":
-            found[name].append(words)
+            found[name][1].append(words)
     return found
 
 
-def transistors(cells, top, path):
-    """(ngspice device name, 'n' or 'p') of every kit MOS below the instance path."""
-    for words in cells.get(top, []):
-        model = next((word for word in reversed(words[1:]) if "=" not in word), "")
+def transistors(cells, top, path, nets):
+    """(ngspice device name, 'n' or 'p', {terminal: net}) of every kit MOS below the instance
+    path. nets maps the subcircuit's ports to the nets they join; the others are named by path,
+    so a net has one name whether its cell is a schematic or a flat extraction."""
+    for words in cells.get(top, ((), ()))[1]:
+        where = next((index for index in range(len(words) - 1, 0, -1) if "=" not in words[index]), 0)
+        model = words[where].lower()
+        joined = [node.lower() for node in words[1:where]]
+        joined = [nets.get(node, node if node == "0" else f"{path}.{node}") for node in joined]
         here = f"{path}.{words[0].lower()}"
         if kind := KIT_MOS.fullmatch(model):
-            yield f"m{here}.m{model.lower()}", kind[1].lower()
-        elif model.lower() in cells:
-            yield from transistors(cells, model.lower(), here)
+            yield f"m{here}.m{model}", kind[1].lower(), dict(zip("dgsb", joined))
+        elif model in cells:
+            yield from transistors(cells, model, here, dict(zip(cells[model][0], joined)))
+
+
+def leaf(net):
+    """A net's own name, without the path of the instance that holds it."""
+    return re.split(r"[._]", net)[-1]
+
+
+def switches(devices):
+    """Names of the transistors gated by logic: the pins PD, CHOP, SEL8 and SEL32 and every
+    inverter output that they drive, where an inverter is an nmos to VSS and a pmos to VDD,
+    both gated by logic, on one drain."""
+    logic = set(LOGIC_PINS)
+    while True:
+        driven = {}
+        for _, kind, nets in devices:
+            ends = {nets["d"], nets["s"]}
+            if nets["g"] in logic and RAILS[kind] in ends and len(ends) == 2:
+                driven.setdefault((ends - {RAILS[kind]}).pop(), set()).add(kind)
+        more = {net for net, kinds in driven.items() if kinds == {"n", "p"}} - logic
+        if not more:
+            return {name for name, _, nets in devices if nets["g"] in logic}
+        logic |= more
+
+
+def chopper_gates(devices):
+    """{gate letter: [device names]} of the chopper's transmission gates: the switches between an
+    input pin and the non-inverting input of in1 or in2."""
+    gated, gates = switches(devices), {}
+    for name, _, nets in devices:
+        for pin, inner in ((nets["d"], nets["s"]), (nets["s"], nets["d"])):
+            if name in gated and (letter := CHOPPER.get((pin, leaf(inner)))):
+                gates.setdefault(letter, []).append(name)
+    return gates
 
 
 def top_level(root):
@@ -52,17 +91,8 @@ def top_level(root):
     return "\n".join(line for line in text.split("\n") if not line.lower().startswith(".include"))
 
 
-def chopper_gates(devices):
-    """{gate letter: [device names]} of the chopper's transmission gates."""
-    gates = {}
-    for name, _ in devices:
-        if match := CHOPPER.search(name):
-            gates.setdefault(match[2], []).append(name)
-    return gates
-
-
 def deck(header, netlist, root, devices):
-    probes = [f"@{name}[{part}]" for name, _ in devices for part in ("vgs", "vth", "vds", "vdsat")]
+    probes = [f"@{name}[{part}]" for name, _, _ in devices for part in ("vgs", "vth", "vds", "vdsat")]
     conductances = [f"@{name}[gds]" for names in chopper_gates(devices).values() for name in names]
     lines = [
         "* operating-point check",
@@ -70,7 +100,7 @@ def deck(header, netlist, root, devices):
         f'.include "{netlist}"',
         top_level(root),
         f'.include "{root / "benches" / "fixture.spice"}"',
-        "xdut VDD_IP VSS_IP INP INN IBIAS SEL8 SEL32 PD CHOP OUT VREF tickbridge",
+        f"xdut {' '.join(DECK_NETS).upper()} tickbridge",
         ".control",
     ]
     for index, level in enumerate(LEVELS):
@@ -93,7 +123,7 @@ def parse(text, devices):
             values[level] = {}
         elif level is not None and (match := re.match(r"\s*(@\S+|v\(out\)-v\(vref\))\s*=\s*(\S+)", line)):
             values[level][match[1].lower()] = float(match[2])
-    wanted = [f"@{name}[{part}]" for name, _ in devices for part in ("vgs", "vth", "vds", "vdsat")]
+    wanted = [f"@{name}[{part}]" for name, _, _ in devices for part in ("vgs", "vth", "vds", "vdsat")]
     for index in range(len(LEVELS)):
         missing = [probe for probe in wanted if probe not in values.get(("level", index), {})]
         if missing:
@@ -108,18 +138,19 @@ def parse(text, devices):
 
 
 def chopper_resistance(conductances, devices):
-    """On resistance of each closed chopper gate, nmos and pmos in parallel, in each CHOP phase."""
+    """On resistance of each closed chopper gate, its nmos and pmos in parallel, in each CHOP phase."""
     gates = chopper_gates(devices)
-    if sorted(gates) != list("abcd") or any(len(names) != 2 for names in gates.values()):
+    kinds = {name: kind for name, kind, _ in devices}
+    if sorted(gates) != list("abcd") or any({kinds[name] for name in names} != {"n", "p"} for names in gates.values()):
         raise SystemExit(f"opcheck: the chopper's gates were not found as four nmos and pmos pairs ({sorted(gates)})")
     return {(chop, gate): 1 / sum(conductances[chop][f"@{name}[gds]"] for name in gates[gate])
             for chop, closed in PHASES.items() for gate in closed}
 
 
 def report(values, conductances, devices):
-    worst = {}
+    worst, gated = {}, switches(devices)
     print(f"{'device':48s}" + "".join(f"  vov@{level:+.1f}  vdsm@{level:+.1f}" for level in LEVELS))
-    for name, kind in devices:
+    for name, kind, nets in devices:
         cells = []
         for index in range(len(LEVELS)):
             get = values[index]
@@ -127,13 +158,16 @@ def report(values, conductances, devices):
             overdrive = abs(get[f"@{name}[vgs]"]) - abs(get[f"@{name}[vth]"])
             headroom = abs(get[f"@{name}[vds]"]) - abs(get[f"@{name}[vdsat]"])
             cells.append(f"  {overdrive:8.3f}  {headroom:9.3f}")
-            if not SWITCHES.search(name):
+            if name not in gated:
                 worst[name] = min(worst.get(name, 1e9), headroom)
-        print(f"{name[2:].split('.msky130')[0]:48s}" + "".join(cells) + "  switch or logic" * bool(SWITCHES.search(name)))
+        print(f"{name[2:].split('.msky130')[0]:48s}" + "".join(cells) + "  switch or logic" * (name in gated))
     for index, level in enumerate(LEVELS):
         print(f"out_minus_vref_{index} = {values[index]['v(out)-v(vref)']:.4f}")
     name = min(worst, key=worst.get)
-    print(f"worst saturation margin: {name[2:].split('.msky130')[0]}")
+    # an extracted cell numbers its devices, so the worst is named by its nets too
+    nets = next(nets for device, _, nets in devices if device == name)
+    print(f"worst saturation margin: {name[2:].split('.msky130')[0]} "
+          + " ".join(f"{terminal}={nets[terminal].lstrip('.')}" for terminal in "dgs"))
     print(f"opcheck_worst_vds_margin_mv = {worst[name] * 1e3:.1f}")
     resistance = chopper_resistance(conductances, devices)
     for (chop, gate), ohm in resistance.items():
@@ -141,12 +175,20 @@ def report(values, conductances, devices):
     print(f"chopper_ron_max_ohm = {max(resistance.values()):.1f}")
 
 
+def schematics(text, root, names):
+    """.include lines for the blocks among names that the netlist text does not define, since an
+    extracted cell is flat and a bench of its parts takes them from their schematics."""
+    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", text))
+    return [f'.include "{root / "spice" / (name + ".spice")}"' for name in names if name.lower() not in
+            {word.lower() for word in defined}]
+
+
 def main():
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     cells = subcircuits(netlist.read_text() + "\n" + top_level(root))
-    devices = list(transistors(cells, "tickbridge", ".xdut"))
+    devices = list(transistors(cells, "tickbridge", ".xdut", dict(zip(cells.get("tickbridge", ((),))[0], DECK_NETS))))
     if not devices:
         raise SystemExit("opcheck: no transistor found below tickbridge")
     (folder / "opcheck.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], netlist, root, devices))
