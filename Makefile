@@ -39,7 +39,7 @@ crossings: layout $(VENV)/.done
 	done
 	$(PYTHON) crossings/table.py write --run build/crossings --out doc/crossings.rst
 
-DRAWN := diffamp
+DRAWN := diffamp vref
 
 layout:
 	for cell in $(DRAWN); do \

@@ -47,8 +47,4 @@ XM7B OUT X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=2 ad=7.25 as=7.25 pd=50.58
 * costs about 3 degrees there
 XR1 X Z VSS sky130_fd_pr__res_high_po w=1.41 l=31.36
 XC1 Z OUT sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
-
-* wire estimates, since this op-amp is not drawn
-Cw1 X VSS 5f
-Cw2 TAIL VSS 5f
 .ends

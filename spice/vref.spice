@@ -27,7 +27,4 @@ XC8 MID VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * unity-gain buffer, fed back through its own sense pin
 XOP VDD VSS MID SENSE VREF IB opamp_vref
-
-* wire estimate
-CwIB IB VSS 20f
 .ends
