@@ -39,19 +39,23 @@ crossings: layout $(VENV)/.done
 	done
 	$(PYTHON) crossings/table.py write --run build/crossings --out doc/crossings.rst
 
-DRAWN := diffamp vref
+DRAWN := diffamp inamp vref bias
 
+# every cell, then the macro that places them and its LEF
 layout:
-	for cell in $(DRAWN); do \
+	for cell in $(DRAWN) macro; do \
 	  $${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module} layout/$$cell.py || exit 1; \
 	done
 
 plots: layout
-	for cell in $(DRAWN); do $$PYTHON_EXE layout/plot.py $$cell || exit 1; done
+	for cell in $(DRAWN) tickbridge; do $$PYTHON_EXE layout/plot.py $$cell || exit 1; done
 
 extract: layout $(VENV)/.done
-	signoff extract signoff/diffamp.toml diffamp
-	signoff sim signoff/diffamp.toml loop --corner $(CORNER) -j 2 --out build/extract
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	signoff extract signoff/macro.toml tickbridge
+	for cell in diffamp inamp vref; do \
+	  signoff sim signoff/$$cell.toml loop --corner $(CORNER) -j 2 --out build/extract/$$cell; test $$? -le 1 || exit 1; \
+	done
 
 # the last run is reused, and a clean clone signs off first. make layout stamps the GDS with the
 # time, and the generator holds a run to the files it read, so the layout is made only for a new run.

@@ -250,3 +250,85 @@ def opamp_p_column(drawing, cells, column, y):
     mos(drawing, cells["pmirror"], column - box.left, y, PMIRROR_DRAINS, "VDD", "VDD", "IB",
         {"VDD": -6, "IB": -2, "TAIL": 2, "OUT": 6})
     return y + box.top
+
+
+def gate_via(drawing, x, y):
+    """via1 on a gate pad, its met1 short in y so that it clears the ends of the strips"""
+    x, y = snap(x), snap(y)
+    drawing.square(VIA1, x, y, 0.075)
+    drawing.box(MET1, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+    drawing.square(MET2, x, y, 0.16)
+
+
+def switch(drawing, cell, x, y, drains, source, body, gate, straps):
+    """a multi-finger MOS with one gate net, contacted on whichever side the generator put each
+    finger's pad (short channels alternate top and bottom)"""
+    shift = place(drawing, cell, x, y)
+    bars, ring, top, bottom = (
+        [shift * box for box in boxes] for boxes in mos_pins(drawing.layout, cell))
+    if len(bars) != 2 * len(drains) + 1 or len(top) + len(bottom) < 2 * len(drains):
+        raise SystemExit(f"{cell.name}: {len(bars)} strips and {len(top) + len(bottom)} gates, not as expected")
+    right = ring[-1].right
+    for net, offset in straps.items():
+        vias = []
+        if net == source:
+            vias += [bar.center().x for bar in bars[0::2]]
+        vias += [bar.center().x for k, bar in enumerate(bars[1::2]) if drains[k] == net]
+        if net == body:
+            vias.append(ring[0].center().x)
+        drawing.strap(net, y + offset, right, vias)
+    for pads in (top, bottom):
+        if pads:
+            drawing.strap(gate, pads[0].center().y, right)
+            for pad in pads:
+                gate_via(drawing, pad.center().x, pad.center().y)
+
+
+def single(drawing, cell, x, y, drain, source, body, gate):
+    """a one-finger MOS drawn with its gate pad on top only (botc 0): source and drain come down
+    on met1 to straps under the device, the body strap runs low across the guard ring"""
+    shift = place(drawing, cell, x, y)
+    bars, ring, top, bottom = (
+        [shift * box for box in boxes] for boxes in mos_pins(drawing.layout, cell))
+    if len(bars) != 2 or len(top) != 1 or bottom:
+        raise SystemExit(f"{cell.name}: {len(bars)} strips and {len(top) + len(bottom)} gates, not as expected")
+    right = ring[-1].right
+    low = y + cell.dbbox().bottom
+    for bar, net, depth in ((bars[0], source, 0.8), (bars[1], drain, 1.6)):
+        middle = snap(bar.center().x)
+        drawing.box(MET1, middle - 0.115, low - depth, middle + 0.115, bar.bottom + 0.1)
+        drawing.strap(net, low - depth, right, [middle])
+    drawing.strap(body, ring[0].bottom + 0.4, right, [ring[0].center().x])
+    drawing.strap(gate, top[0].center().y, right)
+    gate_via(drawing, top[0].center().x, top[0].center().y)
+
+
+def mim_pairs(drawing, cell, x, y, pairs, top_net, bottom_net=None, gap=5.0):
+    """MIM units in facing pairs from x (left edge) about y, the left unit of each pair mirrored,
+    so that the generator's bottom-plate contacts face outward and each pair's top plates meet
+    across the gap. Each pair's top plates join on met4 and come down to a strap of top_net
+    through a via stack in the middle of the gap, 2 um clear of either bottom plate. The bottom
+    plates meet in a met3 bar below the row, strapped to bottom_net if it has a trunk. Returns
+    the bar."""
+    unit = cell.dbbox()
+    plate = cell.dbbox_per_layer(drawing.layout.find_layer(*MET4))
+    join_y = y + unit.top - 4
+    start = x
+    for _ in range(pairs):
+        left = x + unit.right
+        right = x + unit.width() + gap - unit.left
+        middle = x + unit.width() + gap / 2
+        drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(left, y))))
+        place(drawing, cell, right, y)
+        drawing.box(MET4, left - plate.left - 0.9, join_y - 0.5, right + plate.left + 0.9, join_y + 0.5)
+        drawing.via3(middle, join_y)
+        drawing.via2(middle, join_y)
+        x += 2 * unit.width() + gap + 2
+    drawing.strap(top_net, join_y, middle)
+
+    bar = db.DBox(start, y + unit.bottom - 1.5, x - 2, y + unit.bottom + 0.1)
+    drawing.box(MET3, bar.left, bar.bottom, bar.right, bar.top)
+    if bottom_net in drawing.trunk_x:
+        drawing.strap(bottom_net, bar.center().y, bar.left + 0.5)
+        drawing.via2(bar.left + 0.5, bar.center().y)
+    return bar

@@ -20,10 +20,4 @@ XNC INP CHOPD IN2 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd
 XPC INP CHOPB IN2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XND INN CHOPD IN1 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XPD INN CHOPB IN1 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-
-* wire estimates
-Cw1 IN1 VSS 10f
-Cw2 IN2 VSS 10f
-Cw3 CHOPB VSS 5f
-Cw4 CHOPD VSS 5f
 .ends

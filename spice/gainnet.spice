@@ -97,15 +97,15 @@ XD2N on32 off32 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 XD2P on32 off32 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * feed-forward capacitors
-* 5 pF, above the op-amp input plus the tap share of the string
-XCF1 FB1 O1 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCF2 FB2 O2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-
-* wire estimate
-CwFB1 FB1 VSS 20f
-CwFB2 FB2 VSS 20f
-CwA8 A8 VSS 10f
-CwA32 A32 VSS 10f
-CwB32 B32 VSS 10f
-CwB8 B8 VSS 10f
+* 5 pF, above the op-amp input plus the tap share of the string. cap_mim_m3_1 is limited to
+* 30 um a side, so each 50 x 50 capacitor is drawn as four units of the same area and perimeter
+* capacitance (5.038 pF at 2 fF/um2 and 0.19 fF/um), in two facing pairs
+XCF1A FB1 O1 sky130_fd_pr__cap_mim_m3_1 w=24.905 l=24.905
+XCF1B FB1 O1 sky130_fd_pr__cap_mim_m3_1 w=24.905 l=24.905
+XCF1C FB1 O1 sky130_fd_pr__cap_mim_m3_1 w=24.905 l=24.905
+XCF1D FB1 O1 sky130_fd_pr__cap_mim_m3_1 w=24.905 l=24.905
+XCF2A FB2 O2 sky130_fd_pr__cap_mim_m3_1 w=24.905 l=24.905
+XCF2B FB2 O2 sky130_fd_pr__cap_mim_m3_1 w=24.905 l=24.905
+XCF2C FB2 O2 sky130_fd_pr__cap_mim_m3_1 w=24.905 l=24.905
+XCF2D FB2 O2 sky130_fd_pr__cap_mim_m3_1 w=24.905 l=24.905
 .ends

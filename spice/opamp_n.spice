@@ -55,13 +55,10 @@ XS6 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=2
 * miller compensation
 * about 4.9 kohm, zero placed for the unity-gain common-mode loop
 XRZ stage1 miller VSS sky130_fd_pr__res_high_po w=1.41 l=20
-* 3.5 pF, GBW near 5 MHz
-XCC miller OUT sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-
-* wire estimate
-Cw1 stage1 VSS 10f
-Cw2 tail VSS 10f
-Cw3 mirror VSS 5f
+* 3.5 pF, GBW near 5 MHz. cap_mim_m3_1 is limited to 30 um a side, so the 42 x 42 capacitor is
+* drawn as two units of the same area and perimeter capacitance (3.559 pF at 2 fF/um2 and 0.19 fF/um)
+XCC1 miller OUT sky130_fd_pr__cap_mim_m3_1 w=29.64 l=29.64
+XCC2 miller OUT sky130_fd_pr__cap_mim_m3_1 w=29.64 l=29.64
 
 * power-down
 * stage1 gates XM5, whose current would flow into the difference amplifier's resistors, and
