@@ -11,13 +11,13 @@ xcmop VDD_IP VSS_IP CMI CMO CMO CMIB opamp_p
 Ccmop CMO 0 2p
 
 .control
-save v(out) v(vref) v(vdd) v(vss_ip) v(inp) v(inn) v(xdut.o1) v(xdut.o2) v(xdut.xinamp.in1) v(xdut.xinamp.in2) v(cmi) v(cmo) v(brb)
+save v(out) v(vref) v(vdd) v(vss_ip) v(inp) v(inn) v(xdut.o1) v(xdut.o2) v(cmi) v(cmo) v(brb)
 
 * ripple on the vdd pin
 alterparam acsup=1
 reset
 ac dec 20 100 100meg
-write psr_supply.raw v(out) v(vref) v(vdd) v(xdut.o1) v(xdut.o2) v(inp) v(inn) v(xdut.xinamp.in1) v(xdut.xinamp.in2)
+write psr_supply.raw v(out) v(vref) v(vdd) v(xdut.o1) v(xdut.o2) v(inp) v(inn)
 
 * ground bounce at the ip's vss pin
 alterparam acsup=0

@@ -69,12 +69,15 @@ def load_config(path):
 def netlist_words(path):
     config = tomllib.loads(path.read_text())
     drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    every = config.get("library", {}).get("cells", [])
+    names = f"{', '.join(drawn[:-1])} and {drawn[-1]}" if len(drawn) > 1 else "".join(drawn)
     if not drawn:
         return "Every block is simulated as its schematic."
+    if set(drawn) == set(every):
+        return f"Every cell of the front end ({names}) is simulated as extracted from its layout."
     if len(drawn) == 1:
-        return f"The drawn block {drawn[0]} is simulated as extracted from its layout, and the other blocks as their schematics."
-    return (f"The drawn blocks {', '.join(drawn[:-1])} and {drawn[-1]} are simulated as extracted from their layouts,"
-            " and the other blocks as their schematics.")
+        return f"The drawn block {names} is simulated as extracted from its layout, and the other blocks as their schematics."
+    return f"The drawn blocks {names} are simulated as extracted from their layouts, and the other blocks as their schematics."
 
 
 def verdicts(text, crossing):
@@ -206,15 +209,16 @@ def write(run, out):
         "specification's, except " + ", ".join(f"``{name}``" for name in own[:-1]) + f" and ``{own[-1]}``,",
         "which are the project's own and are set in crossings/blocks.toml. The specification states",
         "``supply_current`` at the typical corner only, so at a crossing it shows that bias still sets",
-        "every current. ``headroom`` holds the least Vds - Vdsat of every transistor but the select",
-        "gates to the 50 mV that every tail and pair must keep.")
+        "every current. ``headroom`` holds the least Vds - Vdsat of every transistor but the switches",
+        "(the transistors gated by PD, CHOP, SEL32 and the inverters they drive) to the 50 mV that",
+        "every tail and pair must keep.")
     text += ["Blocks and benches", "------------------", ""]
     text += [
         "- bias: ``idd``, the supply current from a transient.",
-        "- opamp_n (in1 and in2): ``loop`` for every phase margin, ``gain`` for the gain error at gain",
-        "  32, which their loop gain sets, and ``step`` for settling.",
-        "- opamp_p (difference amplifier) and opamp_vref (VREF buffer): ``loop``.",
-        "- gainnet: ``loop`` for the resistance of one closed gate and ``gain`` for gain 8.",
+        "- opamp_n (in1 and in2, in the cell inamp): ``loop`` for every phase margin, ``gain`` for",
+        "  the gain error at gain 32, which their loop gain sets, and ``step`` for settling.",
+        "- opamp_p (difference amplifier, in diffamp) and opamp_vref (VREF buffer, in vref): ``loop``.",
+        "- gainnet (in inamp): ``loop`` for the resistance of one closed gate and ``gain`` for gain 8.",
         "- vref: ``psr`` for its ripple at 1 MHz and the supply gain it bounds.",
         "- diffamp: ``psr`` for the supply rows and common-mode rejection.",
         "- every block: ``opcheck`` for headroom, with the transistor of least margin named.",

@@ -32,9 +32,10 @@ def test_switches_are_the_logic_gated_devices(case, expected):
     found = devices(case)
     assert gated_gates(found) == expected
     # the current sources on the line that PD pulls low, and the loads, are not switches
-    gated = opcheck.switches(found)
-    kept = [nets for name, _, nets in found if name not in gated]
+    gated, idle = opcheck.switches(found), opcheck.dummies(found)
+    kept = [nets for name, _, nets in found if name not in gated | idle]
     assert sorted(opcheck.leaf(nets["g"]) for nets in kept) == ["bias", "bias", "in1", "in2"]
+    assert len(idle) == (case == "opcheck_flat.spice")
 
 
 @pytest.mark.parametrize("case", ["opcheck_schematic.spice", "opcheck_flat.spice"])

@@ -147,8 +147,13 @@ def chopper_resistance(conductances, devices):
             for chop, closed in PHASES.items() for gate in closed}
 
 
+def dummies(devices):
+    """Names of the transistors whose drain and source are one net, the dummies of a drawn row."""
+    return {name for name, _, nets in devices if nets["d"] == nets["s"]}
+
+
 def report(values, conductances, devices):
-    worst, gated = {}, switches(devices)
+    worst, gated, idle = {}, switches(devices), dummies(devices)
     print(f"{'device':48s}" + "".join(f"  vov@{level:+.1f}  vdsm@{level:+.1f}" for level in LEVELS))
     for name, kind, nets in devices:
         cells = []
@@ -158,9 +163,10 @@ def report(values, conductances, devices):
             overdrive = abs(get[f"@{name}[vgs]"]) - abs(get[f"@{name}[vth]"])
             headroom = abs(get[f"@{name}[vds]"]) - abs(get[f"@{name}[vdsat]"])
             cells.append(f"  {overdrive:8.3f}  {headroom:9.3f}")
-            if name not in gated:
+            if name not in gated | idle:
                 worst[name] = min(worst.get(name, 1e9), headroom)
-        print(f"{name[2:].split('.msky130')[0]:48s}" + "".join(cells) + "  switch or logic" * (name in gated))
+        role = "  switch or logic" if name in gated else "  dummy" if name in idle else ""
+        print(f"{name[2:].split('.msky130')[0]:48s}" + "".join(cells) + role)
     for index, level in enumerate(LEVELS):
         print(f"out_minus_vref_{index} = {values[index]['v(out)-v(vref)']:.4f}")
     name = min(worst, key=worst.get)

@@ -52,11 +52,6 @@ def psr():
     show("psrr_1k_db", measure.psrr_db(at(supply, out / ripple, 1e3), at(signal, gain, 1e3)))
     show("psrr_1m_db", measure.psrr_db(at(supply, out / ripple, 1e6), at(signal, gain, 1e6)))
 
-    # chopper path: the bridge's common-mode ripple turned differential between the pins and the
-    # pair's gates, by the gates' difference and the pairs' input capacitance, times the signal gain
-    added = (supply["v(xdut.xinamp.in1)"] - supply["v(xdut.xinamp.in2)"]) - (supply["v(inp)"] - supply["v(inn)"])
-    show("chopper_path_1m_db", measure.db(at(supply, added / ripple, 1e6) * at(signal, gain, 1e6)))
-
     ground = load("psr_ground.raw")
     bounce = (ground["v(out)"] - ground["v(vref)"]) / ground["v(vss_ip)"]
     show("gain_vss_1m_db", measure.db(at(ground, bounce, 1e6)))
@@ -72,6 +67,15 @@ def psr():
     follower = load("psr_opamp.raw")
     error = follower["v(cmo)"] - follower["v(cmi)"]
     show("cmrr_diff_opamp_1k_db", measure.psrr_db(at(follower, error, 1e3), at(follower, follower["v(cmi)"], 1e3)))
+
+
+def chopper_path():
+    """The bridge's common-mode ripple turned differential between the pins and the pairs' gates,
+    by the gates' difference and the pairs' input capacitance, times the signal gain."""
+    supply, signal = load("chopper_supply.raw"), load("chopper_signal.raw")
+    added = (supply["v(xinamp.in1)"] - supply["v(xinamp.in2)"]) - (supply["v(inp)"] - supply["v(inn)"])
+    gain = (signal["v(out)"] - signal["v(vref)"]) / (signal["v(inp)"] - signal["v(inn)"])
+    show("path_1m_db", measure.db(at(supply, added / supply["v(vdd)"], 1e6) * at(signal, gain, 1e6)))
 
 
 def swing():
@@ -453,7 +457,7 @@ def powerdown():
     show("pd_sequence_recovery_us", max(recoveries), 4)
 
 
-BENCHES = {"psr": psr, "swing": swing, "loop": loop, "step": step, "main": main_function, "modes": modes,
+BENCHES = {"psr": psr, "chopper_path": chopper_path, "swing": swing, "loop": loop, "step": step, "main": main_function, "modes": modes,
            "diffamp_loop": diffamp_loop, "inamp_loop": inamp_loop, "vref_loop": vref_loop, "slew": slew,
            "powerdown": powerdown, "chop_offset": chop_offset,
            "chop": chop}

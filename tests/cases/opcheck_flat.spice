@@ -1,5 +1,6 @@
 * the same netlist as opcheck_schematic.spice with front flat, as Magic extracts a drawn cell:
-* devices numbered, fingers apart, drain and source in either order, nets joined by underscores
+* devices numbered, fingers apart, drain and source in either order, nets joined by underscores,
+* and a dummy at the end of a row
 .subckt front VDD VSS INP INN PD CHOP OUT1 OUT2
 X0 xchop_chopb CHOP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 X1 VDD CHOP xchop_chopb VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
@@ -19,4 +20,5 @@ X14 OUT1 bias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4
 X15 OUT1 in1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1
 X16 OUT2 bias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4
 X17 OUT2 in2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+X18 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4
 .ends
