@@ -133,9 +133,14 @@ def test_run_older_than_tree_fails():
 def test_netlist_kind(tmp_path):
     with pytest.raises(DatasheetError, match="cells.spice is missing"):
         datasheet.netlist_kind(tmp_path)
-    (tmp_path / "cells.spice").write_text("* The cells of bench psr\n* diffamp, extracted by Magic\n* bias\n")
-    assert datasheet.netlist_kind(tmp_path) == "extracted core"
-    (tmp_path / "cells.spice").write_text("* The cells of bench psr\n* bias\n* diffamp\n")
+    (tmp_path / "cells.spice").write_text("* The cells of bench psr\n* diffamp, extracted by Magic\n"
+                                          ".subckt diffamp A B\n.ends\n* bias, extracted by Magic\n"
+                                          ".subckt bias A B\n.ends\n")
+    assert datasheet.netlist_kind(tmp_path) == "extracted"
+    (tmp_path / "cells.spice").write_text("* The cells of bench psr\n* diffamp, extracted by Magic\n"
+                                          ".subckt diffamp A B\n.ends\n.subckt bias A B\n.ends\n")
+    assert datasheet.netlist_kind(tmp_path) == "extracted and schematic"
+    (tmp_path / "cells.spice").write_text("* The cells of bench psr\n.subckt bias A B\n.ends\n.subckt diffamp A B\n.ends\n")
     assert datasheet.netlist_kind(tmp_path) == "schematic"
 
 

@@ -35,6 +35,16 @@ SOURCES = ("spice", "benches", "signoff", "layout", "tickbridge", ":(exclude)tic
 LOOPS = (("in1_32", "in1", "pm_in1"), ("in2_32", "in2", "pm_in2"),
          ("diff", "diffamp", "pm_diff"), ("vref", "the VREF buffer", "pm_vref"))
 
+LAYOUTS = (
+    ("tickbridge", "The macro: inamp below a channel of met5 tracks, and bias, vref and diffamp above it."),
+    ("inamp", "inamp: the string of 64 segments in order in one row with dummies, in1 and in2 mirrored about "
+              "its axis, each input pair and pmos load in common centroid."),
+    ("diffamp", "diffamp: its four gain resistors and two shunts in a common-centroid row with dummies."),
+    ("vref", "vref: the divider in one row with dummies, the 8 pF beside it, the buffer on the right."),
+    ("bias", "bias: the nmos mirror units interdigitated in one row with dummies, the filter capacitors "
+             "on their own return rails."),
+)
+
 RECORD_ARRAYS = (("frequency_hz", "supply_gain_db", "supply_phase_deg"), ("noise_frequency_hz", "noise_density_nv"))
 RECORD_NUMBERS = ("supply_gain_1m_db", "transistor_supply_gain_1m_db", "delta_db")
 
@@ -134,9 +144,11 @@ DESIGN = (
     "between the input pins and in1 and in2, and power-down switches in the bias block and the VREF "
     "divider turn the front end off.",
 
-    "diffamp, with its op-amp, Miller network and gain resistors, is drawn by layout/diffamp.py and "
-    "extracted by Magic (capacitance only). Every testbench of the front end simulates diffamp from that "
-    "extraction and the other blocks from their schematics, with junction areas and estimated wire loads.",
+    "Every block is drawn: bias, inamp (the chopper, in1, in2 and the gain network), vref and diffamp, each "
+    "by its own script under layout/ on units from the kit's Magic generators, and each is extracted by "
+    "Magic (capacitance only). Every testbench of the front end simulates the four extractions. The macro "
+    "(layout/macro.py) places the four cells, wires them on met4 and met5 and brings every pin out on met5 "
+    "at its left and right edges, and Magic writes its LEF.",
 )
 
 
@@ -301,12 +313,17 @@ def run_commit(report):
 
 
 def netlist_kind(folder):
-    """'extracted core' when a run simulated a drawn cell from its extraction, else 'schematic'."""
+    """'extracted' when a run simulated every cell from its extracted layout, 'schematic' when it
+    simulated none, and 'extracted and schematic' when it mixed them."""
     path = Path(folder) / "cells.spice"
     if not path.is_file():
         raise DatasheetError(f"{path} is missing, so the netlist of that run can't be told")
-    extracted = re.findall(r"^\* (\w+), extracted by ", path.read_text(), re.M)
-    return "extracted core" if extracted else "schematic"
+    text = path.read_text()
+    extracted = set(re.findall(r"^\* (\w+), extracted by ", text, re.M))
+    cells = set(re.findall(r"^\.subckt\s+(\w+)", text, re.M | re.I))
+    if not extracted:
+        return "schematic"
+    return "extracted" if cells <= extracted else "extracted and schematic"
 
 
 def bench_netlist(run, bench):
@@ -742,9 +759,8 @@ def document(config_path, corners, lines, report, commit, changes, figures, run)
     parts.append(paragraph(
         "Limits are the specification's, or the project's own where marked. The worst value is the one nearest "
         "its limit or furthest beyond it, over the corners where the row holds and over the mismatch samples. "
-        "The extracted core is diffamp simulated from its extracted layout with the other blocks from their "
-        "schematics, and the model row compares the Python model with the extracted core. A stretch row gates "
-        "nothing."))
+        "The netlist column says whether a row's runs simulated every cell from its extracted layout, and the "
+        "model row compares the Python model with the extracted cells. A stretch row gates nothing."))
     table_rows = []
     for line in lines:
         row = line.rows[0]
@@ -777,9 +793,10 @@ def document(config_path, corners, lines, report, commit, changes, figures, run)
         parts.append(figure_block(name, alt, caption))
 
     parts.append(heading("Layout", "-"))
-    parts.append(".. figure:: diffamp_layout.png\n   :alt: diffamp layout\n\n" + textwrap.indent(paragraph(
-        "diffamp as drawn by layout/diffamp.py, plotted by layout/plot.py from build/layout/diffamp.gds. Its four "
-        "gain resistors are placed in common centroid."), "   "))
+    for cell, words in LAYOUTS:
+        parts.append(f".. figure:: {cell}_layout.png\n   :alt: {cell} layout\n\n" + textwrap.indent(paragraph(
+            f"{words} Drawn by layout/{'macro' if cell == 'tickbridge' else cell}.py and plotted by "
+            f"layout/plot.py from build/layout/{cell}.gds."), "   "))
     return "\n".join(parts)
 
 
