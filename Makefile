@@ -57,10 +57,10 @@ extract: layout $(VENV)/.done
 	  signoff sim signoff/$$cell.toml loop --corner $(CORNER) -j 2 --out build/extract/$$cell; test $$? -le 1 || exit 1; \
 	done
 
-# the last run is reused, and a clean clone signs off first. make layout stamps the GDS with the
-# time, and the generator holds a run to the files it read, so the layout is made only for a new run.
-# signoff run exits 1 on a failed check, which the datasheet shows as unmet. make -n runs a line
-# that calls $(MAKE), so the sign-off has a line of its own.
+# the last run is reused, and a clean clone signs off first. the generator holds a run to the files
+# it read, the GDS and LEF among them, which make layout writes the same each time. signoff run exits
+# 1 on a failed check, which the datasheet shows as unmet. make -n runs a line that calls $(MAKE), so
+# the sign-off has a line of its own.
 datasheet: $(VENV)/.done
 	test -f build/signoff/$(basename $(notdir $(CONFIG)))/report.json || $(MAKE) layout
 	test -f build/signoff/$(basename $(notdir $(CONFIG)))/report.json || { signoff run $(CONFIG); test $$? -le 1; }

@@ -1,7 +1,7 @@
 import klayout.db as db
 
-from draw import (BUILD, MET1, MET2, MET3, MET4, Drawing, mos, mos_pins, place, resistor_pins,
-                  units)
+from draw import (MET1, MET2, MET3, MET4, Drawing, mos, mos_pins, place, resistor_pins, units,
+                  write)
 
 UNITS = {
     # mirror units as single fingers of w = 10, the width of the tail units that VBN_IN drives.
@@ -230,7 +230,7 @@ def main():
     trunks(drawing)
     outline = top.dbbox().enlarged(MARGIN, MARGIN)
     drawing.box((235, 4), outline.left, outline.bottom, outline.right, outline.top)
-    layout.write(str(BUILD / "bias.gds"))
+    write(layout, "bias")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import klayout.db as db
 
-from draw import (BUILD, MET1, MET2, OPAMP_P_NETS, Drawing, opamp_p_column, place, resistor_pins,
-                  units)
+from draw import (MET1, MET2, OPAMP_P_NETS, Drawing, opamp_p_column, place, resistor_pins, units,
+                  write)
 
 UNITS = {
     # guard rings get metal on their left and right sides so that the script can tie them
@@ -85,7 +85,7 @@ def main():
     opamp_p_column(drawing, cells, column, 12)
 
     drawing.trunks()
-    layout.write(str(BUILD / "diffamp.gds"))
+    write(layout, "diffamp")
 
 
 if __name__ == "__main__":

@@ -53,6 +53,13 @@ def units(cell, devices):
     return layout, {name: layout.cell(f"{cell}_{name}") for name in devices}
 
 
+def write(layout, cell):
+    """build/layout/{cell}.gds, without time stamps, so that the same script gives the same file"""
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(BUILD / f"{cell}.gds"), options)
+
+
 def snap(value):
     return round(value / 0.005) * 0.005
 

@@ -1,7 +1,7 @@
 import klayout.db as db
 
-from draw import (BUILD, DIFF, MET1, MET3, Drawing, met1_shapes, mim_pairs, mos, place,
-                  resistor_pins, single, snap, switch, units)
+from draw import (DIFF, MET1, MET3, Drawing, met1_shapes, mim_pairs, mos, place, resistor_pins, single,
+                  snap, switch, units, write)
 
 BOUNDARY = (235, 4)
 GUARD = "m 1 viagl 100 viagr 100"
@@ -238,7 +238,7 @@ def main():
     # a clear margin for the macro's straps around the cell
     margin = top.dbbox().enlarged(5, 5)
     drawing.box(BOUNDARY, margin.left, margin.bottom, margin.right, margin.top)
-    layout.write(str(BUILD / "inamp.gds"))
+    write(layout, "inamp")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from draw import BUILD, LABEL, MET2, MET3, MET4, Drawing, snap
+from draw import BUILD, LABEL, MET2, MET3, MET4, Drawing, snap, write
 
 MET5, VIA4 = (72, 20), (71, 44)
 CAPM = (89, 44)
@@ -165,7 +165,7 @@ def main():
             macro.label(MET5, net, edge + (0.8 if edge == left else -0.8), track_y[net])
 
     macro.box((235, 4), left, 0, right, height)
-    layout.write(str(BUILD / "tickbridge.gds"))
+    write(layout, "tickbridge")
     write_lef()
 
 

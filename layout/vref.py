@@ -1,5 +1,5 @@
-from draw import (BUILD, MET1, MET2, MET3, MET4, Drawing, opamp_p_column, place, resistor_pins,
-                  snap, units)
+from draw import (MET1, MET2, MET3, MET4, Drawing, opamp_p_column, place, resistor_pins, snap, units,
+                  write)
 
 UNITS = {
     # opamp_vref: opamp_p's units with the pair 1.5 times as wide and a larger miller capacitor
@@ -147,7 +147,7 @@ def main():
     drawing.trunks()
     for net, name in TRUNK_PORTS.items():
         drawing.label(MET3, name, drawing.trunk_x[net], min(drawing.trunk_span[net]))
-    layout.write(str(BUILD / "vref.gds"))
+    write(layout, "vref")
 
 
 if __name__ == "__main__":
