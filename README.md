@@ -29,12 +29,12 @@ has no logic of its own, because the gain select is decoded by transistors in th
 and the ADC clock belongs to the testbench, so there is no logic bench, logic flow or logic
 fault.
 
-The difference amplifier (diffamp, with its op-amp, Miller network and eight gain and four shunt
-segments) is drawn by layout/diffamp.py, and every bench of the front end simulates its
-extraction. The other blocks are simulated from their schematics, with junction areas and
-estimated wire loads.
+The front end is four drawn cells: bias, inamp (the chopper, in1, in2 and the gain network),
+vref (the divider, its filter and the VREF buffer) and diffamp. Every bench of the front end
+simulates their extractions, and the macro that places them is delivered as one GDS and a LEF
+(section Layout).
 
-![diffamp layout](doc/diffamp_layout.png)
+![tickbridge macro](doc/tickbridge_layout.png)
 
 ## Pins
 
