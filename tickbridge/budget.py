@@ -11,7 +11,7 @@ from . import model
 from .table import ConfigError, configuration
 
 CONFIG = Path("signoff/tickbridge.toml")
-LAYOUT = Path("build/layout/diffamp.gds")
+LAYOUTS = [Path(f"build/layout/{cell}.gds") for cell in ("bias", "inamp", "vref", "diffamp")]
 OWN_RUN = Path("build/model")
 RIPPLE = 1e6
 
@@ -62,8 +62,8 @@ def locate(config, corner):
 
 
 def run_bench(config, missing):
-    if not LAYOUT.exists():
-        print(f"budget: {LAYOUT} is missing, so make layout runs first", flush=True)
+    if absent := [str(path) for path in LAYOUTS if not path.exists()]:
+        print(f"budget: {', '.join(absent)} missing, so make layout runs first", flush=True)
         done = subprocess.run(["make", "layout"])
         if done.returncode:
             raise BudgetError("make layout failed, so the model bench can't run")
