@@ -1,5 +1,5 @@
 CONFIG := signoff/tickbridge.toml
-BENCHES := psr gain swing noise loop step idd main offset modes slew powerdown chop_offset chop
+BENCHES := psr chopper_path gain swing noise loop step idd main offset modes slew powerdown chop_offset chop
 CORNER ?= tt,ss_cold,ss_hot,ff_hot
 VENV := $(CURDIR)/build/venv
 PYTHON := $(VENV)/bin/python3

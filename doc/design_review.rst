@@ -246,8 +246,11 @@ chopper and the power-down switches, unless a row names another run.
      - The input stage is drawn as one cell (inamp) that brings each op-amp output and each
        string end out as pins of their own, joined in the top level. Only bias, inamp, vref and
        diffamp become cells of the front end.
-     - Not built yet. It belongs to the drawing of every block and stands on signoff/pending
-       under inamp.
+     - ``signoff run signoff/tickbridge.toml`` at commit 64c2671 (SIGNOFF PASS): the run's
+       netlists folder holds bias, inamp, vref and diffamp, each as its Magic extraction and
+       none as a schematic, and the loop bench breaks in1 and in2 at inamp's pins OUT1 and OUT2
+       on the extraction: pm_in1 106.8 deg and pm_in2 111.0 deg worst (ff_hot). ``signoff run
+       signoff/inamp.toml`` at the same commit holds the same rows on inamp alone.
    * - S2
      - Half the ripple reaches INP and INN as common mode and charges each pair's input
        capacitance through 500 Ohm and a chopper gate. 1 kOhm gates would leave about 300 Ohm
@@ -276,9 +279,13 @@ chopper and the power-down switches, unless a row names another run.
        their inverters conduct at Vds near zero or are off, so the row would read about
        -0.45 V.
      - blocks the headroom row
-     - opcheck excepts those devices by name and holds the chopper gates to their own row of
-       on resistance.
-     - opcheck at every corner: headroom 65.2 mV worst (fs_1v98_hot) against 50 mV.
+     - opcheck excepts the transistors gated by logic (PD, CHOP, SEL32 and every inverter
+       output that they drive), found from each device's nets, so that a flat extraction reads
+       as the schematic does, and leaves out the dummies of the drawn rows. The chopper gates,
+       the switches between an input pin and IN1 or IN2, are held to their own row of on
+       resistance.
+     - opcheck at every corner on the four extracted cells, commit 64c2671: headroom 66.8 mV
+       worst (fs_1v98_hot) against 50 mV, chopper gate resistance 273 Ohm worst (ss_cold).
    * - G1
      - The gain bench's swing sweep (161 DC points from -40 to +40 mV, OUT into both rails) ran
        in each of the 40 mismatch samples of gain_error_mismatch, which read only the two-point

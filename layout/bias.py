@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from draw import (MET1, MET2, MET3, MET4, Drawing, mos, mos_pins, place, resistor_pins, units,
+from draw import (MET1, MET2, MET3, MET4, Drawing, mos, mos_pins, placed, resistor_pins, units,
                   write)
 
 UNITS = {
@@ -44,14 +44,9 @@ PORT_Y = 2.5
 MARGIN = 2
 
 
-def pins(drawing, cell, x, y):
-    shift = place(drawing, cell, x, y)
-    return [[shift * box for box in boxes] for boxes in mos_pins(drawing.layout, cell)]
-
-
 def single(drawing, cell, x, y, drain, source, body, gate, straps, side="top"):
     """a one-finger MOS strapped like draw.mos, its gate taken at one end"""
-    bars, ring, top, bottom = pins(drawing, cell, x, y)
+    bars, ring, top, bottom = placed(drawing, cell, x, y, mos_pins)
     right = ring[-1].right
     for net, offset in straps.items():
         vias = [bar.center().x for bar, name in zip(bars, (source, drain)) if name == net]
@@ -63,13 +58,13 @@ def single(drawing, cell, x, y, drain, source, body, gate, straps, side="top"):
 
 
 def dummy(drawing, cell, x, y):
-    bars, ring, top, bottom = pins(drawing, cell, x, y)
+    bars, ring, top, bottom = placed(drawing, cell, x, y, mos_pins)
     drawing.box(MET1, ring[0].left, bottom[0].bottom, ring[-1].right, top[0].top)
 
 
 def switch(drawing, cell, x, y, drain, gate, supply, drain_y, gate_y):
     """a small switch: source to its guard ring, drain up and gate down to straps off the device"""
-    (source, drain_bar), ring, _, bottom = pins(drawing, cell, x, y)
+    (source, drain_bar), ring, _, bottom = placed(drawing, cell, x, y, mos_pins)
     middle = source.center().y
     drawing.box(MET1, ring[0].left, middle - 0.115, source.right, middle + 0.115)
     drawing.strap(supply, y, ring[0].center().x, [ring[0].center().x])
@@ -99,8 +94,7 @@ def capacitor(drawing, cell, right, y, top_net, bottom_net, offset):
 
 
 def filter_row(drawing, cell, x, y):
-    shift = place(drawing, cell, x, y)
-    ring, top, bottom = ([shift * box for box in boxes] for boxes in resistor_pins(drawing.layout, cell))
+    ring, top, bottom = placed(drawing, cell, x, y, resistor_pins)
     if len(top) != 8 or len(bottom) != 8 or len(ring) != 2:
         raise SystemExit(f"{cell.name}: {len(top)} segments and {len(ring)} ring bars, not as expected")
 

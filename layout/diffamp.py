@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from draw import (MET1, MET2, OPAMP_P_NETS, Drawing, opamp_p_column, place, resistor_pins, units,
+from draw import (MET1, MET2, OPAMP_P_NETS, Drawing, opamp_p_column, placed, resistor_pins, units,
                   write)
 
 UNITS = {
@@ -28,8 +28,7 @@ PORTS_ON_TRUNKS = ["VSS", "VDD", "IB", "OUT"]
 
 
 def resistor_row(drawing, cell, x, y):
-    shift = place(drawing, cell, x, y)
-    ring, top, bottom = ([shift * box for box in boxes] for boxes in resistor_pins(drawing.layout, cell))
+    ring, top, bottom = placed(drawing, cell, x, y, resistor_pins)
     if len(top) != len(ROW) or len(bottom) != len(ROW) or len(ring) != 2:
         raise SystemExit(f"{cell.name}: {len(top)} segments and {len(ring)} ring bars, not as expected")
 

@@ -162,13 +162,16 @@ def place(drawing, cell, x, y):
     return db.DTrans(db.DVector(x, y))
 
 
-def mos(drawing, cell, x, y, drains, source, body, gates, straps):
-    """a multi-finger MOS: strips alternate source and drain, drains listed left to right"""
+def placed(drawing, cell, x, y, pins):
+    """the unit placed at x, y, and the pins that pins (mos_pins or resistor_pins) finds in it, where
+    they landed"""
     shift = place(drawing, cell, x, y)
-    bars, ring, top, bottom = (
-        [shift * box for box in boxes] for boxes in mos_pins(drawing.layout, cell))
-    if len(bars) != 2 * len(drains) + 1 or len(top) != 2 * len(drains):
-        raise SystemExit(f"{cell.name}: {len(bars)} strips and {len(top)} gates, not as expected")
+    return [[shift * box for box in boxes] for boxes in pins(drawing.layout, cell)]
+
+
+def strip_straps(drawing, y, bars, ring, drains, source, body, straps):
+    """a strap at y + offset for each net of straps, with a via on each strip of that net: the
+    source strips, the drain strips listed left to right, and the guard ring for the body"""
     right = ring[-1].right
     for net, offset in straps.items():
         vias = []
@@ -178,6 +181,15 @@ def mos(drawing, cell, x, y, drains, source, body, gates, straps):
         if net == body:
             vias.append(ring[0].center().x)
         drawing.strap(net, y + offset, right, vias)
+    return right
+
+
+def mos(drawing, cell, x, y, drains, source, body, gates, straps):
+    """a multi-finger MOS: strips alternate source and drain, drains listed left to right"""
+    bars, ring, top, bottom = placed(drawing, cell, x, y, mos_pins)
+    if len(bars) != 2 * len(drains) + 1 or len(top) != 2 * len(drains):
+        raise SystemExit(f"{cell.name}: {len(bars)} strips and {len(top)} gates, not as expected")
+    right = strip_straps(drawing, y, bars, ring, drains, source, body, straps)
 
     # gates: each finger takes its drain strip's device
     gate_nets = gates if isinstance(gates, dict) else {"top": gates}
@@ -211,8 +223,7 @@ def opamp_p_column(drawing, cells, column, y):
     rz, cc = cells["rz"].dbbox(), cells["cc"].dbbox()
     y += 2 + rz.height() / 2
     rz_x = column - rz.left
-    shift = place(drawing, cells["rz"], rz_x, y)
-    ring, top_end, bottom_end = ([shift * box for box in boxes] for boxes in resistor_pins(layout, cells["rz"]))
+    ring, top_end, bottom_end = placed(drawing, cells["rz"], rz_x, y, resistor_pins)
     drawing.strap("X", top_end[0].center().y, top_end[0].center().x + 0.25, [top_end[0].center().x])
     drawing.strap("Z", bottom_end[0].center().y, bottom_end[0].center().x + 0.25, [bottom_end[0].center().x])
     drawing.strap("VSS", y, ring[0].center().x + 0.25, [ring[0].center().x])
@@ -270,20 +281,10 @@ def gate_via(drawing, x, y):
 def switch(drawing, cell, x, y, drains, source, body, gate, straps):
     """a multi-finger MOS with one gate net, contacted on whichever side the generator put each
     finger's pad (short channels alternate top and bottom)"""
-    shift = place(drawing, cell, x, y)
-    bars, ring, top, bottom = (
-        [shift * box for box in boxes] for boxes in mos_pins(drawing.layout, cell))
+    bars, ring, top, bottom = placed(drawing, cell, x, y, mos_pins)
     if len(bars) != 2 * len(drains) + 1 or len(top) + len(bottom) < 2 * len(drains):
         raise SystemExit(f"{cell.name}: {len(bars)} strips and {len(top) + len(bottom)} gates, not as expected")
-    right = ring[-1].right
-    for net, offset in straps.items():
-        vias = []
-        if net == source:
-            vias += [bar.center().x for bar in bars[0::2]]
-        vias += [bar.center().x for k, bar in enumerate(bars[1::2]) if drains[k] == net]
-        if net == body:
-            vias.append(ring[0].center().x)
-        drawing.strap(net, y + offset, right, vias)
+    right = strip_straps(drawing, y, bars, ring, drains, source, body, straps)
     for pads in (top, bottom):
         if pads:
             drawing.strap(gate, pads[0].center().y, right)
@@ -294,9 +295,7 @@ def switch(drawing, cell, x, y, drains, source, body, gate, straps):
 def single(drawing, cell, x, y, drain, source, body, gate):
     """a one-finger MOS drawn with its gate pad on top only (botc 0): source and drain come down
     on met1 to straps under the device, the body strap runs low across the guard ring"""
-    shift = place(drawing, cell, x, y)
-    bars, ring, top, bottom = (
-        [shift * box for box in boxes] for boxes in mos_pins(drawing.layout, cell))
+    bars, ring, top, bottom = placed(drawing, cell, x, y, mos_pins)
     if len(bars) != 2 or len(top) != 1 or bottom:
         raise SystemExit(f"{cell.name}: {len(bars)} strips and {len(top) + len(bottom)} gates, not as expected")
     right = ring[-1].right

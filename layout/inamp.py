@@ -1,7 +1,7 @@
 import klayout.db as db
 
-from draw import (DIFF, MET1, MET3, Drawing, met1_shapes, mim_pairs, mos, place, resistor_pins, single,
-                  snap, switch, units, write)
+from draw import (DIFF, MET1, MET3, Drawing, met1_shapes, mim_pairs, mos, place, placed, resistor_pins,
+                  single, snap, switch, units, write)
 
 BOUNDARY = (235, 4)
 GUARD = "m 1 viagl 100 viagr 100"
@@ -145,8 +145,7 @@ def half(layout, cells, end_x):
     # their straps take different levels
     unit, rz = cells["cc"].dbbox(), cells["rz"].dbbox()
     y += 1.5 - unit.bottom
-    shift = place(drawing, cells["rz"], x - rz.left, y - 2)
-    ring, top_end, bottom_end = ([shift * box for box in boxes] for boxes in resistor_pins(layout, cells["rz"]))
+    ring, top_end, bottom_end = placed(drawing, cells["rz"], x - rz.left, y - 2, resistor_pins)
     drawing.strap("stage1", top_end[0].center().y, top_end[0].center().x + 0.25, [top_end[0].center().x])
     drawing.strap("miller", bottom_end[0].center().y, bottom_end[0].center().x + 0.25, [bottom_end[0].center().x])
     drawing.strap("VSS", y - 2, ring[0].center().x + 0.25, [ring[0].center().x])

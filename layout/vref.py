@@ -1,5 +1,5 @@
-from draw import (MET1, MET2, MET3, MET4, Drawing, opamp_p_column, place, resistor_pins, snap, units,
-                  write)
+from draw import (MET1, MET2, MET3, MET4, Drawing, opamp_p_column, place, placed, resistor_pins, snap,
+                  units, write)
 
 UNITS = {
     # opamp_vref: opamp_p's units with the pair 1.5 times as wide and a larger miller capacitor
@@ -32,8 +32,7 @@ def bridge(drawing, first, second):
 
 
 def divider(drawing, cell, x, y):
-    shift = place(drawing, cell, x, y)
-    ring, top, bottom = ([shift * box for box in boxes] for boxes in resistor_pins(drawing.layout, cell))
+    ring, top, bottom = placed(drawing, cell, x, y, resistor_pins)
     if len(top) != len(ROW) or len(bottom) != len(ROW) or len(ring) != 2:
         raise SystemExit(f"{cell.name}: {len(top)} segments and {len(ring)} ring bars, not as expected")
 

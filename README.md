@@ -34,8 +34,6 @@ vref (the divider, its filter and the VREF buffer) and diffamp. Every bench of t
 simulates their extractions, and the macro that places them is delivered as one GDS and a LEF
 (section Layout).
 
-![tickbridge macro](doc/tickbridge_layout.png)
-
 ## Pins
 
 | pin | direction | description |
@@ -80,7 +78,7 @@ Each toggle steps OUT - VREF by twice the signal, up to 1 V at full scale, and t
 settling of that step to 0.01 %. The SoC may use the limit of 20 us or the worst figure of the
 results table. With a timing that is not locked to the ripple, the ripple stays in each pair and
 averages down over many pairs, and the chopped supply gain of the results table applies. The gates
-are 40 um wide, for 266 Ohm at ss_cold in the sign-off run at 6edbcee, so that the difference
+are 40 um wide, for 273 Ohm at ss_cold in the sign-off run at 64c2671, so that the difference
 between the two conducting paths turns little of the bridge's common-mode ripple into a
 differential input.
 
@@ -108,108 +106,176 @@ the 1 MHz gain of the first window alone as `supply_gain_1m_unchopped_db`.
 Both decks integrate by the gear method, because with the trapezoidal rule OUT rang after the
 ADC's switch edges (the failure note "Ringing in the chop benches"). The residual bench keeps
 ngspice's default tolerances and steps of 5 ns at most. The run with CHOP held shows what the
-bench resolves: its floor is 0.004 uV at most at the five corners in the sign-off run at 6edbcee,
+bench resolves: its floor is 0.005 uV at most at the five corners in the sign-off run at 64c2671,
 against a row of 0.1 uV.
+
+## Layout
+
+Every cell is drawn by a short klayout.db script under layout/ on unit devices from the kit's
+Magic generators, and layout/draw.py holds the steps that the scripts share (the units, vias,
+straps, labels, and the op-amp column that diffamp and vref both use). Each cell has an analog
+configuration of its own under signoff/, whose run checks it with the kit's KLayout deck and
+Magic's full rules for DRC, with Magic and netgen for LVS, extracts its capacitance and holds the
+cell's own rows on that extraction. The front end's configuration lists exactly these four cells,
+each with its layout, so that every one of its benches simulates the four extractions.
+
+| cell | contents | matching | size, um | its own rows, worst of four corners |
+|---|---|---|---|---|
+| inamp | chopper, in1, in2, gainnet | the 64 string segments in order in one row with a dummy at each end; the half of in2 (op-amp, select gates, feed-forward capacitor) drawn once and placed mirrored about the string's axis for in1; input pairs and pmos loads ABBA ABBA; feed-forward and Miller capacitors in equal units | 420.9 x 333.0 | phase margin of in1 / in2 at gain 32, 106.8 / 111.0 deg, and at gain 8, 83.8 / 85.8 deg; in phase and in anti-phase (own), 60.6 and 100.3 deg at gain 32, 60.2 and 117.1 deg at gain 8 (55) |
+| vref | divider, 8 pF filter, VREF buffer | divider in one row with a dummy at each end, MID screened by VSS and kept from VDD wiring | 150.1 x 230.5 | phase margin of the buffer, 64.2 deg (55) |
+| bias | reference diode, mirrors, cascodes, filters, PD switches | nmos mirror units interdigitated in one row with dummies, pmos pair ABBA, filter capacitors on return rails of their own | 109.2 x 111.9 | output currents against nominal (own): IB_DIFF -3.0 %, IB_VREF -3.1 %, tail unit -2.4 % (±5 %); VDD current in PD (own) 0.031 nA at tt (10 nA), 2.7 nA (200 nA) |
+| diffamp | opamp_p, gain resistors and shunts | four gain resistors and two shunts as twelve segments in one common-centroid row with dummies, pair ABBA ABBA | 141.5 x 127.6 | phase margin alone, 60.3 deg (55) |
+
+The figures come from `signoff run` on signoff/inamp.toml, vref.toml, bias.toml and diffamp.toml
+at commit 64c2671 (each SIGNOFF PASS). Limits are in parentheses; "own" marks a row of the
+project's own. Each op-amp's loop is broken at its output with its next stage's load in place:
+inamp's at OUT1 and OUT2, which leave the cell apart from the string ends END1 and END2 and are
+joined to them in the top level, and the buffers' between OUT and SENSE. Schematics carry no
+estimated wire loads, since every cell is drawn. MIM capacitors above 30 um a side are split into
+equal units in the schematic as in the layout (XCC of opamp_n into two 29.64 um units, each
+feed-forward capacitor into four 24.905 um units), and the 150 um filter resistor of bias into six
+24 um segments.
+
+### Macro
+
+![tickbridge macro](doc/tickbridge_layout.png)
+
+layout/macro.py places inamp below a routing channel and bias, vref and diffamp in a row above
+it. Each port of a cell rises on a via stack to met4 and drops on met4 to a met5 track of its net
+in the channel, and the script stops with an error where a drop would cross another net's or run
+over a cell's met4 or MIM plate. OUT1 and END1 (OUT2 and END2) join on one track that runs to
+diffamp's INP (INN), diffamp's OUT and SENSE join on the track of OUT, and vref's VREF and SENSE
+on that of VREF together with diffamp's REF. The tracks of the pins run out to the macro's edge.
+`make layout` writes build/layout/tickbridge.gds and then Magic writes build/layout/tickbridge.lef
+from it (`port makeall` on the pin labels, then `lef write -hide`): the macro's size, each pin on
+met5, and the rest of the metal as one obstruction a layer.
+
+The macro is 452.9 x 673.1 um, 0.305 mm2 with its 10 um margin, and its extraction holds
+6.27 pF of wiring capacitance, of which the four cells hold 5.56 pF. Its own configuration,
+signoff/macro.toml, runs DRC, LVS, extraction and the LEF check on the whole macro, and the
+front end's psr, gain and step decks on its extraction. In its run at commit 64c2671 (SIGNOFF
+PASS) the supply gain at 1 MHz is -41.5 dB worst (ff_hot, limit -30 dB), the gain error 0.76 %
+(ff_hot, 2 %) and the settling 9.2 us (ss_hot, 15 us).
+
+| pin | edge | met5 track, y, um |
+|---|---|---|
+| INP | left | 360.6 to 362.2 |
+| INN | left | 363.8 to 365.4 |
+| CHOP | left | 367.0 to 368.6 |
+| SEL8 | left | 370.2 to 371.8 |
+| SEL32 | left | 373.4 to 375.0 |
+| PD | left | 386.2 to 387.8 |
+| VSS | left | 389.4 to 393.4 |
+| VDD | left | 395.0 to 399.0 |
+| IBIAS | left | 400.6 to 402.2 |
+| VREF | right | 410.2 to 411.8 |
+| OUT | right | 413.4 to 415.0 |
 
 ## Results
 
-Every figure of the front end comes from `signoff run signoff/tickbridge.toml` at commit
-6edbcee (SIGNOFF PASS), which simulates diffamp from its extracted layout (Magic, capacitance
-only) and the other blocks from their schematics. doc/datasheet.rst is generated from the same
-run and gives each row with its limit. The phase margin of diffamp alone comes from
-`signoff run signoff/diffamp.toml` at commit 6edbcee (SIGNOFF PASS). The slew rates come from
-`signoff sim signoff/tickbridge.toml slew --samples 0` at commit 8b43734, before the chopper and
-the power-down switches were added, because no row uses that bench and it was not run again.
-Mismatch columns give the worst of 10 fixed-seed samples at each of the four locked corners
-(40 in all), and for the residual offset at each of the five corners (50 in all). Corners: tt is
-tt, 1.8 V, 27 C; ss_cold is ss, 1.62 V, -40 C with resistors and capacitors high; ss_hot is ss,
+Every figure of the front end comes from `signoff run signoff/tickbridge.toml` at commit 64c2671
+(SIGNOFF PASS), which simulates all four cells from their extracted layouts (Magic, capacitance
+only). doc/datasheet.rst is generated from the same run and gives each row with its limit. The
+figures of each cell alone and of the macro are in the section Layout, from the runs of their own
+configurations at the same commit. The slew rates come from `signoff sim signoff/tickbridge.toml
+slew --samples 0` at commit 8b43734, with diffamp alone drawn and before the chopper and the
+power-down switches were added, because no row uses that bench and it was not run again.
+Mismatch columns give the worst of 10 fixed-seed samples at each of the four locked corners (40 in
+all), and for the residual offset at each of the five corners (50 in all). Corners: tt is tt,
+1.8 V, 27 C; ss_cold is ss, 1.62 V, -40 C with resistors and capacitors high; ss_hot is ss,
 1.62 V, 85 C, high; ff_hot is ff, 1.98 V, 85 C, low; fs_1v98_hot is fs, 1.98 V, 85 C, typical, a
 crossing kept as a corner of the project's own. "own" marks a row of the project's own. Every
 figure is in the normal mode (PD low, CHOP low) unless its row names a mode.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | fs_1v98_hot | mismatch, worst |
 |---|---|---|---|---|---|---|---|
-| supply gain at 1 MHz, dB | -30 | -42.9 | -44.0 | -42.5 | -41.8 | -42.9 | -36.5 |
-| supply gain at 1 MHz, model, dB | -30 (own) | -44.0 | -45.3 | -43.9 | -42.7 | -43.6 | |
-| model minus transistors at 1 MHz, dB | 3 | 1.08 | 1.32 | 1.36 | 0.90 | 0.74 | |
-| supply gain at 1 MHz from ADC samples, aggressor on, dB | -30 (own) | -43.7 | -44.9 | -44.3 | -43.3 | -43.6 | |
-| chopper path at 1 MHz, dB | -55 (own) | | | | | | -75.3 |
-| input-referred PSRR at 1 kHz, dB | 70 | 96.1 | 94.8 | 97.7 | 98.9 | 96.4 | 85.3 |
-| gain error at gain 32, % | 2 | 0.51 | 0.43 | 0.49 | 0.75 | 0.87 | 0.99 |
+| supply gain at 1 MHz, dB | -30 | -42.7 | -43.7 | -42.2 | -41.7 | -42.7 | -35.6 |
+| supply gain at 1 MHz, model, dB | -30 (own) | -44.3 | -45.6 | -44.1 | -43.1 | -44.0 | |
+| model minus transistors at 1 MHz, dB | 3 | 1.61 | 1.91 | 1.93 | 1.38 | 1.32 | |
+| supply gain at 1 MHz from ADC samples, aggressor on, dB | -30 (own) | -43.3 | -46.9 | -43.7 | -42.8 | -43.2 | |
+| chopper path at 1 MHz, dB | -55 (own) | | | | | | -73.4 |
+| input-referred PSRR at 1 kHz, dB | 70 | 96.0 | 94.8 | 97.7 | 98.9 | 96.4 | 80.0 |
+| gain error at gain 32, % | 2 | 0.55 | 0.49 | 0.52 | 0.76 | 0.87 | 0.97 |
 | gain error at gain 32, model, % | | 0.49 | 0.42 | 0.52 | 0.67 | 0.86 | |
-| gain error at gain 8, % | | 0.30 | 0.26 | 0.27 | 0.38 | 0.36 | 0.72 |
-| gain error from ADC samples, aggressor on, % | 2 | 0.25 | 0.33 | 0.28 | 0.35 | 0.52 | |
-| gain error at select codes 00 and 10 / 01 and 11, % | 2 (own) | 0.30 / 0.52 | 0.26 / 0.44 | 0.27 / 0.50 | 0.38 / 0.77 | 0.37 / 0.90 | |
-| gain nonlinearity, OUT - VREF of -0.5 to +0.5 V, % of 1 V | | 0.011 | 0.010 | 0.009 | 0.025 | 0.035 | |
-| highest / lowest OUT - VREF within 1 % of the gain, V | 0.5 / -0.5 (own) | 0.75 / -0.75 | 0.68 / -0.69 | 0.65 / -0.64 | 0.74 / -0.79 | 0.66 / -0.70 | |
-| input noise 10 Hz to 10 kHz, uVrms | 10 | 4.85 | 4.41 | 5.40 | 5.21 | 5.16 | |
+| gain error at gain 8, % | | 0.30 | 0.27 | 0.28 | 0.38 | 0.37 | 0.63 |
+| gain error from ADC samples, aggressor on, % | 2 | 0.29 | 0.39 | 0.32 | 0.36 | 0.53 | |
+| gain error at select codes 00 and 10 / 01 and 11, % | 2 (own) | 0.31 / 0.56 | 0.27 / 0.50 | 0.28 / 0.53 | 0.38 / 0.79 | 0.37 / 0.91 | |
+| gain nonlinearity, OUT - VREF of -0.5 to +0.5 V, % of 1 V | | 0.012 | 0.012 | 0.010 | 0.026 | 0.035 | |
+| highest / lowest OUT - VREF within 1 % of the gain, V | 0.5 / -0.5 (own) | 0.75 / -0.75 | 0.68 / -0.69 | 0.65 / -0.64 | 0.74 / -0.79 | 0.68 / -0.70 | |
+| input noise 10 Hz to 10 kHz, uVrms | 10 | 4.87 | 4.47 | 5.43 | 5.22 | 5.18 | |
 | input noise 10 Hz to 10 kHz, model, uVrms | | 4.84 | 4.42 | 5.39 | 5.20 | 5.15 | |
 | input noise 10 Hz to 10 kHz, chopped, model estimate, uVrms | | 1.20 | 1.07 | 1.40 | 1.34 | 1.34 | |
-| phase margin in1 / in2, gain 32, deg | 55 | 112 / 115 | 113 / 114 | 113 / 115 | 107 / 111 | 110 / 113 | |
-| phase margin in1 / in2, gain 8, deg | 55 | 90 / 91 | 95 / 96 | 93 / 94 | 84 / 86 | 87 / 88 | |
+| phase margin in1 / in2, gain 32, deg | 55 | 111 / 114 | 111 / 113 | 112 / 115 | 107 / 111 | 109 / 112 | |
+| phase margin in1 / in2, gain 8, deg | 55 | 89 / 90 | 94 / 95 | 92 / 93 | 84 / 86 | 86 / 88 | |
 | phase margin of diffamp in the front end, deg | 55 | 66.2 | 82.6 | 70.7 | 60.0 | 63.2 | |
-| phase margin of diffamp alone (pm_diff_drawn), deg | 55 | 66.1 | 82.3 | 70.6 | 60.3 | | |
-| phase margin of the VREF buffer, deg | 55 | 76.1 | 107.8 | 86.5 | 62.9 | 70.9 | |
-| common-mode loop of in1 and in2, gain 32 / 8, deg | 55 (own) | 70 / 70 | 80 / 80 | 74 / 74 | 61 / 61 | 66 / 65 | |
-| differential loop of in1 and in2, gain 32 / 8, deg | 55 (own) | 104 / 125 | 114 / 124 | 107 / 127 | 100 / 118 | 103 / 123 | |
-| settling to 0.1 % of 0.5 V, us | 15 | 6.9 | 7.8 | 8.8 | 6.4 | 7.3 | |
-| slew rate in1 and in2, rise / fall, V/us | | 3.6 / 3.2 | | | 4.0 / 3.5 | 3.6 / 3.2 | |
-| slew rate of diffamp, rise / fall, V/us | | 15.4 / 17.5 | | | 18.1 / 19.9 | 16.5 / 17.8 | |
-| slew rate of the VREF buffer, rise / fall, V/us | | 13.7 / 5.8 | | | 13.1 / 6.7 | 12.7 / 6.2 | |
+| phase margin of the VREF buffer, deg | 55 | 76.1 | 106.4 | 86.1 | 63.3 | 71.1 | |
+| common-mode loop of in1 and in2, gain 32 / 8, deg | 55 (own) | 69 / 69 | 79 / 79 | 74 / 74 | 61 / 60 | 65 / 65 | |
+| differential loop of in1 and in2, gain 32 / 8, deg | 55 (own) | 104 / 125 | 115 / 122 | 107 / 127 | 100 / 117 | 103 / 123 | |
+| settling to 0.1 % of 0.5 V, us | 15 | 7.2 | 8.2 | 9.2 | 6.7 | 7.7 | |
+| slew rate in1 and in2, rise / fall, V/us (8b43734) | | 3.6 / 3.2 | | | 4.0 / 3.5 | 3.6 / 3.2 | |
+| slew rate of diffamp, rise / fall, V/us (8b43734) | | 15.4 / 17.5 | | | 18.1 / 19.9 | 16.5 / 17.8 | |
+| slew rate of the VREF buffer, rise / fall, V/us (8b43734) | | 13.7 / 5.8 | | | 13.1 / 6.7 | 12.7 / 6.2 | |
 | supply current, uA | 400 (tt) | 272 | | | | | |
-| recovery after power-up and select changes, us | 15 (own) | 5.1 | 5.7 | 6.5 | 4.9 | 5.6 | |
-| least Vds - Vdsat, switches excepted, mV | 50 (own) | 91 | 87 | 89 | 89 | 65 | |
-| chopper gate on resistance, worst gate, Ohm | 1000 (own) | 61 | 266 | 155 | 40 | 55 | |
-| input offset, mean and 3 sigma, mV (stretch) | 10 | | | | | | -0.25 and 3.31 (20 samples, tt) |
-| input offset, systematic and 3 sigma, model, mV | | 0.00 and 3.85 | | | | | |
-| VDD current in power-down, reference off, nA | 100 (own, tt), 2000 (own) | 2.4 | 0.14 | 11.4 | 694 | 1561 | |
-| wake-up to 0.1 % of 0.5 V, us | 20 (own) | 8.4 | 9.5 | 10.5 | 7.7 | 8.8 | |
-| recovery after PD pulses across CHOP and select changes, us | 20 (own) | 8.1 | 9.2 | 10.2 | 7.5 | 8.6 | |
-| chopped residual offset, input-referred, uV | ±1 (own) | -0.0012 | -0.0026 | -0.0044 | -0.0003 | -0.0017 | mean -0.0041, mean ± 3 sigma within -0.035 and +0.041 |
-| residual floor, CHOP held, uV | 0.1 (own) | 0.0012 | 0.0026 | 0.0044 | 0.0003 | 0.0017 | |
-| chopped gain error, % | 2 (own) | 0.24 | 0.27 | 0.28 | 0.35 | 0.58 | |
-| t_chop, 0.01 % of a 1 V step, us | 20 (own) | 9.2 | 11.3 | 11.8 | 8.7 | 9.8 | |
-| chopped supply gain at 1 MHz, unlocked pairs, dB | -30 (own) | -43.1 | -48.1 | -41.9 | -43.0 | -43.4 | |
+| recovery after power-up and select changes, us | 15 (own) | 5.4 | 6.0 | 6.8 | 5.1 | 5.8 | |
+| least Vds - Vdsat, switches and dummies excepted, mV | 50 (own) | 80 | 69 | 80 | 85 | 67 | |
+| chopper gate on resistance, worst gate, Ohm | 1000 (own) | 61 | 273 | 157 | 40 | 56 | |
+| input offset, mean and 3 sigma, mV (stretch) | 10 | | | | | | -0.11 and 4.52 (20 samples, tt) |
+| input offset, systematic and 3 sigma, model, mV | | -0.001 and 3.69 | | | | | |
+| VDD current in power-down, reference off, nA | 100 (own, tt), 2000 (own) | 2.6 | 0.30 | 11.1 | 694 | 1564 | |
+| wake-up to 0.1 % of 0.5 V, us | 20 (own) | 8.7 | 9.9 | 11.0 | 8.0 | 9.2 | |
+| recovery after PD pulses across CHOP and select changes, us | 20 (own) | 8.5 | 9.7 | 10.7 | 7.8 | 9.0 | |
+| chopped residual offset, input-referred, uV | ±1 (own) | 0.0039 | -0.0017 | -0.0038 | 0.0009 | -0.0009 | mean -0.0129, mean ± 3 sigma within -0.168 and +0.142 (ss_cold) |
+| residual floor, CHOP held, uV | 0.1 (own) | 0.0046 | 0.0031 | 0.0051 | 0.0005 | 0.0021 | |
+| chopped gain error, % | 2 (own) | 0.28 | 0.34 | 0.31 | 0.37 | 0.59 | |
+| t_chop, 0.01 % of a 1 V step, us | 20 (own) | 9.7 | 10.9 | 12.4 | 9.0 | 10.3 | |
+| chopped supply gain at 1 MHz, unlocked pairs, dB | -30 (own) | -42.7 | -47.7 | -41.6 | -42.5 | -43.0 | |
 
-The slew bench gave no figure at ss_cold and ss_hot. There the falling edge of the VREF buffer
-is not slew-limited by the bench's own test: its rate over the two halves of 30 to 60 % of the
-step differs by 28 % (ss_cold) and 26 % (ss_hot), against the 25 % that the measurement accepts.
-No row uses the slew rates, and settling and recovery hold at both corners. The nonlinearity
-and the swing come from the swing bench, which runs at the corners only, so they have no
-mismatch figure.
+The slew bench gave no figure at ss_cold and ss_hot in its run at 8b43734. There the falling edge
+of the VREF buffer is not slew-limited by the bench's own test: its rate over the two halves of 30
+to 60 % of the step differs by 28 % (ss_cold) and 26 % (ss_hot), against the 25 % that the
+measurement accepts. No row uses the slew rates, and settling and recovery hold at both corners.
+The nonlinearity and the swing come from the swing bench, which runs at the corners only, so they
+have no mismatch figure.
 
-The ADC's sampling switch adds 0.26 % to the gain seen in its held samples, because its hold
-step depends on the signal (-0.83 mV at OUT - VREF of -0.23 V, +0.36 mV at +0.23 V, tt), so the
-gain error from ADC samples reads below that of the gain bench. The same hold step carries a
-1 MHz part of its own. Both are properties of the ADC load, not of the IP. At ss_cold the chopped
-supply gain reads 4.1 dB below the psr bench's -44.0 dB, and the unchopped samples of the same
-run read the same -48.1 dB, so the difference lies in the sampling and not in the chopper.
+The ADC's sampling switch adds about 0.26 % to the gain seen in its held samples, because its hold
+step depends on the signal (-0.83 mV at OUT - VREF of -0.23 V, +0.36 mV at +0.23 V, tt, in runs of
+the main deck with no ripple on commit c2a888d), so the gain error from ADC samples reads below
+that of the gain bench. The same hold
+step carries a 1 MHz part of its own. Both are properties of the ADC load, not of the IP. At
+ss_cold the chopped supply gain reads 4.0 dB below the psr bench's -43.7 dB, and the unchopped
+samples of the same run read the same -47.7 dB, so the difference lies in the sampling and not in
+the chopper.
 
 In power-down every current source has zero gate drive, and what the IP draws is subthreshold
 leakage, which rises by close to three decades from tt to fs_1v98_hot. With the SoC's reference
-on, the IP's own current is within 0.5 % of the figure with it off at every corner (2.423 nA at
-tt), because the reference's 10 uA flows to VSS and is not drawn from VDD_IP. At every corner the chopped residual offset equals the signed floor of the run
-with CHOP held to within 0.00001 uV, so what remains there is the bench's own settling from the
-operating point, not the chopper. Over the 50 mismatch samples the offset that the chop removes,
-(D0 + D1)/2, spreads from -1.9 to +0.5 mV. The chopped supply gain agrees with that of the
-unchopped samples of the same run within 0.03 dB, since the chopper does not reverse the ripple.
-The chopped noise is an estimate of the model from the .noise density of each source, weighted
-by the transfer of (D0 - D1)/2 with D0 and D1 20 us apart, because ngspice's devices make no
-noise in a transient.
+on, the IP's own current is within 0.3 % of the figure with it off at every corner (2.598 nA at
+tt), because the reference's 10 uA flows to VSS and is not drawn from VDD_IP. The chopped residual
+offset at every corner is of the size of the floor of the run with CHOP held, which is the bench's
+own settling from the operating point: at most 0.004 uV against a floor of at most 0.005 uV. Its
+spread over
+mismatch is largest at ss_cold (3 sigma of 0.155 uV), against at most 0.012 uV at the other four
+corners. Over the 50 mismatch samples the offset that the chop removes, (D0 + D1)/2, spreads from
+-3.2 to +3.7 mV. The chopped supply gain agrees with that of the unchopped samples of the same run
+within 0.01 dB, since the chopper does not reverse the ripple. The chopped noise is an estimate of
+the model from the .noise density of each source, weighted by the transfer of (D0 - D1)/2 with D0
+and D1 20 us apart, because ngspice's devices make no noise in a transient.
 
-Both stretch rows are met. Above 10 MHz the supply gain rises and reaches -8 dB at ss_cold at
-100 MHz. The model's offset spread comes from 20 copies of each op-amp in one deck, and is 1.2
+Both stretch rows are met. Above 10 MHz the supply gain rises and reaches -8.0 dB at ss_cold at
+100 MHz. The model's offset spread comes from 20 copies of each op-amp in one deck, and is 0.82
 times the 3 sigma of the 20 whole-circuit samples of the offset bench. `signoff/pending` lists
-only the cells still to be drawn (inamp, vref and bias) and the macro. The crossings of the
-supply, temperature and process ranges are recorded in doc/crossings.rst for the first release
-(the commits it names), and every row of that release is met at each of them. They have not been
-run again with the chopper and the power-down switches.
+only the output filter and the global-chop sequencer of the third release, which are not built.
+The crossings of the supply, temperature and process ranges are recorded in doc/crossings.rst
+from `make crossings` at commit e41889e on the four extracted cells, and every row is met at each
+of them.
 
 ## Model
 
 tickbridge/model.py holds the instrumentation amplifier's equations, and the command bench
 `model` (tickbridge/characterise.py) gives them their parameters at each corner from block
-simulations through the corner's models and the run's netlists. Each op-amp is simulated open
+simulations through the corner's models and the run's netlists. bias and vref are simulated from
+the run's netlists, their extractions in the sign-off. The blocks inside the drawn cells (opamp_n,
+opamp_p, opamp_vref, gainnet and the chopper) are simulated from their schematics, since an
+extracted cell is flat and its parts can't be run apart. Each op-amp is simulated open
 loop under its next stage's load, and is kept as a linear three-port: its output and the current
 of each input, per volt on either input and per volt of supply, over 10 Hz to 100 MHz, with its
 output impedance from a current run. The same deck gives the VREF divider's transfer from VDD,
@@ -229,17 +295,18 @@ From these the model gives:
   alike; the mismatch samples of the psr bench measure it) and diffamp's own supply path. The
   last four pass diffamp's nodal equations with the op-amp's input currents and output impedance.
 
-The bench also runs the whole front end's supply gain with the extracted core and prints the
+The bench also runs the whole front end's supply gain on the four extracted cells and prints the
 model's figure, the transistors' figure and their difference, held to 3 dB by the row
 `model_agreement`. It leaves model_params.json and model_records.json (the supply gain over
 frequency and the noise density, the records that are too long for CI) in its run folder.
 
-In the sign-off run at commit 8b43734 the model reads 0.7 to 1.4 dB below the transistors at
-1 MHz, and within 4 dB of them from 100 kHz to 30 MHz at every corner. Its own figures are
-optimistic there because it lacks the extracted parasitics of diffamp. At 1 kHz, where the
-supply gain is near -65 dB, it reads 1.5 to 5.6 dB high, and at 100 MHz up to 25 dB low
-(ss_cold), so it is not relied on above 30 MHz. Its gain error is within 0.08 % and its noise
-within 0.3 % of the transistors at every corner.
+In the sign-off run at commit 64c2671 the model reads 1.3 to 1.9 dB below the transistors at
+1 MHz, and within 5.3 dB of them from 100 kHz to 30 MHz at every corner. Its own figures are
+optimistic there because its op-amps are characterised from their schematics, without the
+extracted parasitics of the cells that hold them. At 1 kHz, where the supply gain is near -65 dB,
+it reads 1.5 to 5.6 dB high, and at 100 MHz up to 25 dB low (ss_cold), so it is not relied on
+above 30 MHz. Its gain error is within 0.09 percentage points and its noise within 1.3 % of the
+transistors at every corner.
 
 `python -m tickbridge.budget --gain 32 --corner ss` prints each contributor to the gain error,
 offset, noise and 1 MHz supply gain, their sum and the limit, at every corner of the process
@@ -253,8 +320,9 @@ an error and exit status 2.
 ```
 make bench CORNER=tt      # one table of measures, a column per corner (all four without CORNER)
 make test                 # the tests of the measurement code
-make layout               # build/layout/diffamp.gds from layout/diffamp.py
-make extract              # signoff's extraction of diffamp, then its loop bench on the extraction
+make layout               # the four cells, the macro and its LEF, into build/layout/
+make plots                # doc/CELL_layout.png of each cell and of the macro (tickbridge)
+make extract              # signoff's extraction of each cell and the macro, then each op-amp loop bench on it
 make crossings            # each block's shortest bench at the crossings, into doc/crossings.rst
 make datasheet            # doc/datasheet.rst and its plots from the last sign-off run
 python -m tickbridge.budget --gain 32 --corner ss
@@ -271,14 +339,24 @@ sign-off first.
 
 The project needs ngspice 45, Python 3.11 with its venv module, the SKY130A PDK
 under `$PDK_ROOT`, Magic and netgen, a Python with KLayout's module named by `$PYTHON_EXE` (for
-layout/diffamp.py), and `signoff`, the sign-off command of this machine. The Python packages are
+the layout scripts), and `signoff`, the sign-off command of this machine. The Python packages are
 pinned in requirements.txt, and make installs them into build/venv the first time a target needs
 them. That venv comes first on the PATH of every recipe, because the post scripts that signoff
 runs call python3. signoff runs every bench at the corners and mismatch samples of the locked
-limits, judges each figure, and for the drawn core runs DRC, LVS and extraction. Only a run that
-ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list.
-`.ci/run` installs the packages, runs `make test` and `make layout`, then `signoff run` on
-signoff/diffamp.toml and signoff/tickbridge.toml, and prints `signoff/pending`.
+limits, judges each figure, and for a drawn cell and the macro runs DRC, LVS, extraction and the
+LEF check. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every
+failure is on the pending list. `.ci/run` installs the packages, runs `make test` and `make
+layout`, then `signoff run` on every configuration in signoff/, the drawn cells first (diffamp,
+inamp, vref, bias), then the macro and the front end, which simulate their extractions, and
+prints `signoff/pending`.
+
+signoff 1.6c renames a probe v(xdut.x1.n) to v(xdut.x1_n) wherever it takes xdut for an instance
+of a flat cell, and it takes any instance line that carries a node named like a flat cell for
+one. The front end's decks instantiate tickbridge as xdut with its pin VREF, which is also the
+name of the cell vref, so signoff renames every probe below xdut into a drawn cell, to a net that
+does not exist. No deck of the front end probes below xdut for that reason, and the chopper path
+is read by benches/chopper_path.sp, which writes out the top level's four instances (failure
+note "Chopper path probes under xdut"). The fault is signoff's and is not mended here.
 
 The raw files of ngspice are read by the project's own reader, tickbridge/rawfile.py, and not by
 spicelib. spicelib 1.6.4 reads the raw files of the tests and those of a tt run of the psr, gain,
@@ -296,12 +374,12 @@ tickbridge/rawfile.py raises RawFileError on every one of these, and the tests h
 
 | folder | contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block (bias, chopper, opamp_n, opamp_p, opamp_vref, gainnet, vref, diffamp) and the top level tickbridge |
-| layout/ | diffamp.py, which places and wires the diffamp units in klayout.db, units.tcl, which makes the unit devices with the kit's Magic generators, and plot.py, which draws doc/diffamp_layout.png |
-| benches/ | ngspice decks psr, gain, swing, noise, loop, step, slew, idd, main, offset, modes, powerdown, chop_offset and chop, the bench fixture they share, and diffamp_loop, the loop of the drawn diffamp alone |
+| spice/ | one hand-written subcircuit a block (bias, chopper, opamp_n, opamp_p, opamp_vref, gainnet, vref, diffamp), the input stage inamp (chopper, in1, in2 and gainnet) and the top level tickbridge |
+| layout/ | a klayout.db script a cell (diffamp.py, inamp.py, vref.py, bias.py), macro.py, which places them and has Magic write the LEF, draw.py, the drawing steps they share, among them the units made by the kit's Magic generators, and plot.py, which draws doc/CELL_layout.png |
+| benches/ | ngspice decks psr, chopper_path, gain, swing, noise, loop, step, slew, idd, main, offset, modes, powerdown, chop_offset and chop, the bench fixture they share, and the benches of the cells alone: inamp_loop, vref_loop, diffamp_loop and bias |
 | tickbridge/ | measurement code (raw-file reader, loop gain, settling, slew, sine fit, the post scripts of the benches, the bench table and the operating-point check), the model, its bench characterise.py, the budget command and the datasheet generator |
-| tests/ | pytest cases of the measurement code, the model, the budget, the datasheet and the crossings record, with their decks in tests/cases/ and the planted faults (three in circuits, one in the layout) in tests/faults/ |
-| signoff/ | the locked limits, the configurations of the front end and of the drawn diffamp, and the pending list |
+| tests/ | pytest cases of the measurement code, the operating-point check, the model, the budget, the datasheet and the crossings record, with their decks and netlists in tests/cases/ and the planted faults (three in circuits, each drawn in its cell's layout too, and two in layouts) in tests/faults/ |
+| signoff/ | the locked limits, the configurations of the front end, of each drawn cell and of the macro, and the pending list |
 | crossings/ | the configuration of the crossings and table.py, which writes doc/crossings.rst |
-| doc/ | the datasheet and its plots (generated), the design review table, the crossings record, a note on each design failure met, and the layout plot |
+| doc/ | the datasheet and its plots (generated), the design review table, the crossings record, a note on each design failure met, and the layout plots |
 | tools/ | the script that types out the string segments of gainnet |
