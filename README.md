@@ -178,8 +178,8 @@ Every figure of the front end comes from `signoff run signoff/tickbridge.toml` a
 only). doc/datasheet.rst is generated from the same run and gives each row with its limit. The
 figures of each cell alone and of the macro are in the section Layout, from the runs of their own
 configurations at the same commit. The slew rates come from `signoff sim signoff/tickbridge.toml
-slew --samples 0` at commit 8b43734, with diffamp alone drawn and before the chopper and the
-power-down switches were added, because no row uses that bench and it was not run again.
+slew --samples 0` at commit c750612, whose GDS files are those of 64c2671 byte for byte, because
+no row uses that bench and the sign-off leaves it out.
 Mismatch columns give the worst of 10 fixed-seed samples at each of the four locked corners (40 in
 all), and for the residual offset at each of the five corners (50 in all). Corners: tt is tt,
 1.8 V, 27 C; ss_cold is ss, 1.62 V, -40 C with resistors and capacitors high; ss_hot is ss,
@@ -212,9 +212,9 @@ figure is in the normal mode (PD low, CHOP low) unless its row names a mode.
 | common-mode loop of in1 and in2, gain 32 / 8, deg | 55 (own) | 69 / 69 | 79 / 79 | 74 / 74 | 61 / 60 | 65 / 65 | |
 | differential loop of in1 and in2, gain 32 / 8, deg | 55 (own) | 104 / 125 | 115 / 122 | 107 / 127 | 100 / 117 | 103 / 123 | |
 | settling to 0.1 % of 0.5 V, us | 15 | 7.2 | 8.2 | 9.2 | 6.7 | 7.7 | |
-| slew rate in1 and in2, rise / fall, V/us (8b43734) | | 3.6 / 3.2 | | | 4.0 / 3.5 | 3.6 / 3.2 | |
-| slew rate of diffamp, rise / fall, V/us (8b43734) | | 15.4 / 17.5 | | | 18.1 / 19.9 | 16.5 / 17.8 | |
-| slew rate of the VREF buffer, rise / fall, V/us (8b43734) | | 13.7 / 5.8 | | | 13.1 / 6.7 | 12.7 / 6.2 | |
+| slew rate in1 and in2, rise / fall, V/us (c750612) | | 3.6 / 3.0 | 3.1 / 2.6 | 3.1 / 2.7 | 3.9 / 3.4 | 3.5 / 3.1 | |
+| slew rate of diffamp, rise / fall, V/us (c750612) | | 15.4 / 17.5 | 13.0 / 15.1 | 13.4 / 15.2 | 18.1 / 19.9 | 16.5 / 17.8 | |
+| slew rate of the VREF buffer, rise / fall, V/us (c750612) | | 11.6 / 5.6 | 11.5 / 4.5 | 10.5 / 5.0 | 10.9 / 6.3 | 10.9 / 5.9 | |
 | supply current, uA | 400 (tt) | 272 | | | | | |
 | recovery after power-up and select changes, us | 15 (own) | 5.4 | 6.0 | 6.8 | 5.1 | 5.8 | |
 | least Vds - Vdsat, switches and dummies excepted, mV | 50 (own) | 80 | 69 | 80 | 85 | 67 | |
@@ -230,11 +230,10 @@ figure is in the normal mode (PD low, CHOP low) unless its row names a mode.
 | t_chop, 0.01 % of a 1 V step, us | 20 (own) | 9.7 | 10.9 | 12.4 | 9.0 | 10.3 | |
 | chopped supply gain at 1 MHz, unlocked pairs, dB | -30 (own) | -42.7 | -47.7 | -41.6 | -42.5 | -43.0 | |
 
-The slew bench gave no figure at ss_cold and ss_hot in its run at 8b43734. There the falling edge
-of the VREF buffer is not slew-limited by the bench's own test: its rate over the two halves of 30
-to 60 % of the step differs by 28 % (ss_cold) and 26 % (ss_hot), against the 25 % that the
-measurement accepts. No row uses the slew rates, and settling and recovery hold at both corners.
-The nonlinearity and the swing come from the swing bench, which runs at the corners only, so they
+Each slew rate is read where its edge is slew-limited by the bench's own test: the rates over the
+two halves of the part of the step read differ by at most 22.8 % (ss_cold), against the 25 % that
+the measurement accepts. In the run at 8b43734, with diffamp alone drawn, the VREF buffer's falling
+edge failed that test at ss_cold and ss_hot (28 and 26 %). The nonlinearity and the swing come from the swing bench, which runs at the corners only, so they
 have no mismatch figure.
 
 The ADC's sampling switch adds about 0.26 % to the gain seen in its held samples, because its hold
