@@ -298,4 +298,7 @@ chopper and the power-down switches, unless a row names another run.
        minutes at commit 9e6ccba. The gain bench's 45 runs took 74.1 CPU minutes before and
        2.6 after, and the swing bench's 5 runs take 6.6. With the power-down and chop benches
        added, the run at commit 6edbcee took 12 min 28 s wall and 90 CPU minutes, 38 of them in
-       the 55 runs of chop_offset (its mismatch samples at five corners).
+       the 55 runs of chop_offset (its mismatch samples at five corners). With every cell drawn
+       and the macro signed off as well, ``.ci/run`` on a clean clone of commit 9169342, with an
+       empty HOME and nothing else running, took 13 min 37 s wall and 87 CPU minutes for all six
+       configurations.
