@@ -127,7 +127,7 @@ each with its layout, so that every one of its benches simulates the four extrac
 | diffamp | opamp_p, gain resistors and shunts | four gain resistors and two shunts as twelve segments in one common-centroid row with dummies, pair ABBA ABBA | 141.5 x 127.6 | phase margin alone, 60.3 deg (55) |
 
 The figures come from `signoff run` on signoff/inamp.toml, vref.toml, bias.toml and diffamp.toml
-at commit 64c2671 (each SIGNOFF PASS). Limits are in parentheses; "own" marks a row of the
+at commit 64c2671 (each SIGNOFF PASS). Limits are in parentheses, and "own" marks a row of the
 project's own. Each op-amp's loop is broken at its output with its next stage's load in place:
 inamp's at OUT1 and OUT2, which leave the cell apart from the string ends END1 and END2 and are
 joined to them in the top level, and the buffers' between OUT and SENSE. Schematics carry no
@@ -135,6 +135,10 @@ estimated wire loads, since every cell is drawn. MIM capacitors above 30 um a si
 equal units in the schematic as in the layout (XCC of opamp_n into two 29.64 um units, each
 feed-forward capacitor into four 24.905 um units), and the 150 um filter resistor of bias into six
 24 um segments.
+
+![inamp layout](doc/inamp_layout.png)
+
+![diffamp layout](doc/diffamp_layout.png) ![vref layout](doc/vref_layout.png) ![bias layout](doc/bias_layout.png)
 
 ### Macro
 
