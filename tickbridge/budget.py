@@ -3,6 +3,7 @@
 import argparse
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +12,6 @@ from . import model
 from .table import ConfigError, configuration
 
 CONFIG = Path("signoff/tickbridge.toml")
-LAYOUTS = [Path(f"build/layout/{cell}.gds") for cell in ("bias", "inamp", "vref", "diffamp")]
 OWN_RUN = Path("build/model")
 RIPPLE = 1e6
 
@@ -62,7 +62,8 @@ def locate(config, corner):
 
 
 def run_bench(config, missing):
-    if absent := [str(path) for path in LAYOUTS if not path.exists()]:
+    layouts = [cell["layout"] for cell in tomllib.loads(Path(config).read_text()).get("cell", []) if cell.get("layout")]
+    if absent := [layout for layout in layouts if not Path(layout).exists()]:
         print(f"budget: {', '.join(absent)} missing, so make layout runs first", flush=True)
         done = subprocess.run(["make", "layout"])
         if done.returncode:

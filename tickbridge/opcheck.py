@@ -184,9 +184,8 @@ def report(values, conductances, devices):
 def schematics(text, root, names):
     """.include lines for the blocks among names that the netlist text does not define, since an
     extracted cell is flat and a bench of its parts takes them from their schematics."""
-    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", text))
-    return [f'.include "{root / "spice" / (name + ".spice")}"' for name in names if name.lower() not in
-            {word.lower() for word in defined}]
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+    return [f'.include "{root / "spice" / (name + ".spice")}"' for name in names if name.lower() not in defined]
 
 
 def main():
