@@ -39,7 +39,7 @@ crossings: layout $(VENV)/.done
 	done
 	$(PYTHON) crossings/table.py write --run build/crossings --out doc/crossings.rst
 
-DRAWN := diffamp inamp vref bias
+DRAWN := diffamp inamp vref bias outfilt
 
 # every cell, then the macro that places them and its LEF
 layout:

@@ -7,8 +7,9 @@ Tick-Bridge chopper path at 1 MHz, the bridge's common-mode ripple turned differ
 * the pin VREF on the line of xdut for an instance of the cell vref
 xbias VDD_IP VSS_IP IBIAS PD VBN_IN IB_DIFF IB_VREF bias
 xinamp VDD_IP VSS_IP INP INN VBN_IN PD CHOP SEL8 SEL32 O1 O2 O1 O2 inamp
-xvref VDD_IP VSS_IP IB_VREF VREF VREF PD vref
-xdiff VDD_IP VSS_IP O1 O2 VREF OUT OUT IB_DIFF diffamp
+xvref VDD_IP VSS_IP IB_VREF VREF_I VREF_I PD vref
+xdiff VDD_IP VSS_IP O1 O2 VREF_I OUT_I OUT_I IB_DIFF diffamp
+xfilt OUT_I VREF_I OUT VREF VSS_IP outfilt
 
 .control
 save v(out) v(vref) v(vdd) v(inp) v(inn) v(xinamp.in1) v(xinamp.in2)

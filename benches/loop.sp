@@ -10,12 +10,13 @@ Vb1 D1 O1 dc 0 ac {vb1}
 Ib1 0 O1 dc 0 ac {ib1}
 Vb2 D2 O2 dc 0 ac {vb2}
 Ib2 0 O2 dc 0 ac {ib2}
-xvref VDD_IP VSS_IP IB_VREF VREF SVREF PD vref
-Vb3 VREF SVREF dc 0 ac {vb3}
-Ib3 0 SVREF dc 0 ac {ib3}
-xdiff VDD_IP VSS_IP O1 O2 VREF OUT SOUT IB_DIFF diffamp
-Vb4 OUT SOUT dc 0 ac {vb4}
-Ib4 0 SOUT dc 0 ac {ib4}
+xvref VDD_IP VSS_IP IB_VREF VREF_I SVREF_I PD vref
+Vb3 VREF_I SVREF_I dc 0 ac {vb3}
+Ib3 0 SVREF_I dc 0 ac {ib3}
+xdiff VDD_IP VSS_IP O1 O2 VREF_I OUT_I SOUT_I IB_DIFF diffamp
+Vb4 OUT_I SOUT_I dc 0 ac {vb4}
+Ib4 0 SOUT_I dc 0 ac {ib4}
+xfilt OUT_I VREF_I OUT VREF VSS_IP outfilt
 
 * gate resistance at mid-supply: 1 uA through each closed gate of a spare string
 Vgmid GMID 0 {vdd/2}
@@ -29,7 +30,7 @@ op
 let r_gate32_ohm = (v(gfb32) - v(xgt32.a32))/1u
 let r_gate8_ohm = (v(gfb8) - v(xgt8.a8))/1u
 print r_gate32_ohm r_gate8_ohm
-save v(gfb32) v(xgt32.a32) v(gfb8) v(xgt8.a8) v(d1) v(o1) i(vb1) v(d2) v(o2) i(vb2) v(vref) v(svref) i(vb3) v(out) v(sout) i(vb4)
+save v(gfb32) v(xgt32.a32) v(gfb8) v(xgt8.a8) v(d1) v(o1) i(vb1) v(d2) v(o2) i(vb2) v(vref_i) v(svref_i) i(vb3) v(out_i) v(sout_i) i(vb4)
 
 * per loop: gain select and the weight of each break; the pair's loops inject both outputs together
 set s32 = ( 1 1 1 1 0 0 0 0 1 1 )
@@ -48,7 +49,7 @@ foreach loop in1_32 in2_32 cm_32 dm_32 in1_8 in2_8 cm_8 dm_8 diff vref
   alterparam vb4=$w4[$k]
   reset
   ac dec 20 1k 1g
-  write loop_{$loop}_v.raw v(d1) v(o1) i(vb1) v(d2) v(o2) i(vb2) v(vref) v(svref) i(vb3) v(out) v(sout) i(vb4)
+  write loop_{$loop}_v.raw v(d1) v(o1) i(vb1) v(d2) v(o2) i(vb2) v(vref_i) v(svref_i) i(vb3) v(out_i) v(sout_i) i(vb4)
 
   * current injection
   alterparam vb1=0
@@ -61,7 +62,7 @@ foreach loop in1_32 in2_32 cm_32 dm_32 in1_8 in2_8 cm_8 dm_8 diff vref
   alterparam ib4=$w4[$k]
   reset
   ac dec 20 1k 1g
-  write loop_{$loop}_i.raw v(d1) v(o1) i(vb1) v(d2) v(o2) i(vb2) v(vref) v(svref) i(vb3) v(out) v(sout) i(vb4)
+  write loop_{$loop}_i.raw v(d1) v(o1) i(vb1) v(d2) v(o2) i(vb2) v(vref_i) v(svref_i) i(vb3) v(out_i) v(sout_i) i(vb4)
   alterparam ib1=0
   alterparam ib2=0
   alterparam ib3=0

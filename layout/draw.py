@@ -338,3 +338,50 @@ def mim_pairs(drawing, cell, x, y, pairs, top_net, bottom_net=None, gap=5.0):
         drawing.strap(bottom_net, bar.center().y, bar.left + 0.5)
         drawing.via2(bar.left + 0.5, bar.center().y)
     return bar
+
+
+# stacked mim sites: a cap_mim_m3_2 unit over a cap_mim_m3_1 unit
+MET5, VIA4 = (72, 20), (71, 44)
+CAPM, CAPM2 = (89, 44), (97, 44)
+# the upper unit sits this far toward its own contacts, so that its capm2 keeps 1.34 um from the
+# lower unit's contact strip (Magic's cap2m.11) and still covers the lower unit's contacts (cap2m.8)
+SITE_SHIFT = 0.2
+
+
+def via4(drawing, x, y):
+    drawing.square(VIA4, x, y, 0.4)
+    drawing.square(MET4, x, y, 0.6)
+    drawing.square(MET5, x, y, 0.8)
+
+
+def stacked_site(layout, lower, upper, name):
+    """The cell {name}: the upper unit (cap_mim_m3_2) stacked on the lower (cap_mim_m3_1), centred on
+    the lower unit's capm. The lower unit's contacts lie on the right and the upper unit is mirrored,
+    so that its own lie on the left. Their met4 plates merge into the middle plate, which comes down
+    by a via3 to a met3 pad on the left. On the right the top plate (met5) is joined to the bottom
+    plate (met3) through the lower unit's contact strip. Returns the cell and the x of the pad's centre
+    and of a spot for a via2 on the bottom plate, between capm and the contact strip."""
+    cell = layout.create_cell(name)
+    site = Drawing(layout, cell)
+    capm = lower.dbbox_per_layer(layout.find_layer(*CAPM))
+    capm2 = upper.dbbox_per_layer(layout.find_layer(*CAPM2))
+    lower_shift = db.DTrans(db.DVector(snap(-capm.center().x), snap(-capm.center().y)))
+    upper_shift = db.DTrans(db.DTrans.M90, db.DVector(snap(capm2.center().x - SITE_SHIFT), snap(-capm2.center().y)))
+    cell.insert(db.DCellInstArray(lower.cell_index(), lower_shift))
+    cell.insert(db.DCellInstArray(upper.cell_index(), upper_shift))
+
+    # top plate to bottom plate: a met4 pad beside the contact strip, via4, met5 strap
+    strip = max((lower_shift * shape.dbbox() for shape in lower.shapes(layout.find_layer(*MET4)).each()),
+                key=lambda box: box.left)
+    plates = [upper_shift * shape.dbbox() for shape in upper.shapes(layout.find_layer(*MET5)).each()]
+    top_plate = max(plates, key=lambda box: box.width())
+    site.box(MET4, strip.left, -1, strip.left + 1.5, 1)
+    via4(site, strip.left + 0.75, 0)
+    site.box(MET5, top_plate.right - 1, -1, strip.left + 1.55, 1)
+
+    # middle plate down to met3 on the left
+    middle = upper_shift * upper.dbbox_per_layer(layout.find_layer(*MET4))
+    pad_x = snap(middle.left + 0.8)
+    site.square(VIA3, pad_x, 0, 0.1)
+    site.square(MET3, pad_x, 0, 0.5)
+    return cell, pad_x, snap((capm.width() / 2 + strip.left) / 2)

@@ -7,11 +7,12 @@ import klayout.db as db
 from draw import BUILD, LABEL, MET2, MET3, MET4, Drawing, snap, write
 
 MET5, VIA4 = (72, 20), (71, 44)
-CAPM = (89, 44)
+CAPM, CAPM2 = (89, 44), (97, 44)
 LABEL[MET5] = (72, 5)
 
-# inamp below the channel, the other three in a row above it
-ROW = ["bias", "vref", "diffamp"]
+# inamp below the channel, the others in a row above it, the output filter at the right end
+# next to the pins OUT and VREF
+ROW = ["bias", "vref", "diffamp", "outfilt"]
 GAP = 16
 MARGIN = 10
 
@@ -27,13 +28,15 @@ NETS = {
     "O2": (("inamp", "OUT2"), ("inamp", "END2"), ("diffamp", "INN")),
     "VBN_IN": (("bias", "VBN_IN"), ("inamp", "VBN")),
     "PD": (("bias", "PD"), ("inamp", "PD"), ("vref", "PD")),
-    "VSS": (("inamp", "VSS"), ("bias", "VSS"), ("vref", "VSS"), ("diffamp", "VSS")),
+    "VSS": (("inamp", "VSS"), ("bias", "VSS"), ("vref", "VSS"), ("diffamp", "VSS"), ("outfilt", "VSS")),
     "VDD": (("inamp", "VDD"), ("bias", "VDD"), ("vref", "VDD"), ("diffamp", "VDD")),
     "IBIAS": (("bias", "IBIAS"),),
     "IB_DIFF": (("bias", "IB_DIFF"), ("diffamp", "IB")),
     "IB_VREF": (("bias", "IB_VREF"), ("vref", "IB")),
-    "VREF": (("vref", "VREF"), ("vref", "SENSE"), ("diffamp", "REF")),
-    "OUT": (("diffamp", "OUT"), ("diffamp", "SENSE")),
+    "VREF_I": (("vref", "VREF"), ("vref", "SENSE"), ("diffamp", "REF"), ("outfilt", "VREF_I")),
+    "OUT_I": (("diffamp", "OUT"), ("diffamp", "SENSE"), ("outfilt", "OUT_I")),
+    "VREF": (("outfilt", "VREF"),),
+    "OUT": (("outfilt", "OUT"),),
 }
 # diffamp's input ports sit 1 um apart on met2 at its left edge, so each is carried left on met2
 # by its own length before it drops
@@ -94,7 +97,7 @@ def blocked(layout, cells, origin):
     region = db.Region()
     for name, cell in cells.items():
         shift = db.ICplxTrans(1, 0, False, db.DVector(*origin[name]) / layout.dbu)
-        for metal in (MET4, CAPM):
+        for metal in (MET4, CAPM, CAPM2):
             index = layout.find_layer(*metal)
             if index is not None:
                 region += db.Region(cell.begin_shapes_rec(index)).transformed(shift)

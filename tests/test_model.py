@@ -43,6 +43,8 @@ def parameters(**opamps):
         frequency_hz=FREQUENCY,
         opamps=amps,
         divider=np.zeros_like(FREQUENCY, dtype=complex),
+        filter=np.ones_like(FREQUENCY, dtype=complex),
+        filter_admittance=np.zeros_like(FREQUENCY, dtype=complex),
         gain_network={"ratio_32": 32.0, "ratio_8": 8.0, "string_ohm": 80e3, "gate_32_ohm": 500.0,
                       "gate_8_ohm": 500.0},
         diffamp_segment_ohm=25e3,
@@ -111,6 +113,16 @@ def test_equal_paths_in_anti_phase_cancel():
     result = path_pair(-1)
     one = model.at(FREQUENCY, result.supply_paths["diffamp_supply"], 1e6)
     assert abs(model.at(FREQUENCY, result.supply_gain, 1e6)) < 1e-6 * abs(one)
+
+
+def test_output_filter_scales_the_sum_of_the_paths():
+    vref = ideal_opamp(1e3, supply=1e-2 * (1 + 1e3))
+    params = parameters(vref=vref, diff=ideal_opamp(1e6, supply=-1e-2))
+    unfiltered = model.evaluate(params)
+    params.filter = 1 / (1 + 1j * FREQUENCY / 1e6)
+    filtered = model.evaluate(params)
+    assert np.allclose(filtered.supply_gain, unfiltered.supply_gain * params.filter)
+    assert model.db(model.at(FREQUENCY, params.filter, 1e6)) == pytest.approx(-3.01, abs=0.01)
 
 
 def test_bridge_common_mode_is_half_the_ripple():

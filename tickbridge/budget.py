@@ -129,15 +129,21 @@ def report(result, path, source):
     print("  sin^2(pi f T) behind the swap or cos^2(pi f T) ahead of it. An estimate from .noise, since")
     print("  ngspice's devices are silent in transient.")
 
-    print(" supply gain at 1 MHz, (OUT - VREF)/VDD, paths added in phase")
+    print(" supply gain at 1 MHz, paths to OUT_I - VREF_I added in phase, then the output filter")
     for name, path_gain in result.supply_paths.items():
         if not np.any(path_gain):
             line(name.replace("_", " "), "0", "", "in1 and in2 alike; set by mismatch")
             continue
         value = model.at(result.frequency_hz, path_gain, RIPPLE)
         line(name.replace("_", " "), f"{model.db(value):.1f} dB", f"{np.degrees(np.angle(value)):+.0f} deg")
+    inner = model.at(result.frequency_hz, sum(result.supply_paths.values()), RIPPLE)
+    line("sum at OUT_I - VREF_I", f"{model.db(inner):.1f} dB", f"{np.degrees(np.angle(inner)):+.0f} deg")
+    passed = model.at(result.frequency_hz, result.filter, RIPPLE)
+    line("output filter", f"{model.db(passed):.1f} dB", f"{np.degrees(np.angle(passed)):+.0f} deg",
+         "OUT - VREF over OUT_I - VREF_I")
     total = model.at(result.frequency_hz, result.supply_gain, RIPPLE)
-    line("sum", f"{model.db(total):.1f} dB", f"{np.degrees(np.angle(total)):+.0f} deg", f"limit {SUPPLY_LIMIT_DB:g} dB")
+    line("at the pins", f"{model.db(total):.1f} dB", f"{np.degrees(np.angle(total)):+.0f} deg",
+         f"limit {SUPPLY_LIMIT_DB:g} dB")
 
 
 def main(argv=None):

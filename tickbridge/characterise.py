@@ -110,6 +110,19 @@ Igt8 0 GT8 1u
 xchr VDD 0 GMID GMID 0 CR1 CR2 chopper
 Icr 0 CR1 1u
 
+* output filter, driven in anti-phase at mid-supply, each pin loaded by the adc
+Vfo FOI 0 dc {{vdd/2}} ac {{acdiff/2}}
+Vfr FRI 0 dc {{vdd/2}} ac {{acdiff/2}} 180
+xfilt FOI FRI FO FR 0 outfilt
+Cfo FO 0 {adc_farad}
+Cfr FR 0 {adc_farad}
+* and a copy driven at one input, the other held, for its input admittance
+Vfy FYI 0 dc {{vdd/2}} ac {{acout}}
+Vfh FHI 0 dc {{vdd/2}}
+xfilty FYI FHI FYO FHO 0 outfilt
+Cfyo FYO 0 {adc_farad}
+Cfho FHO 0 {adc_farad}
+
 * one segment of the difference amplifier's resistors
 Vseg SEGA 0 0.1
 XRseg SEGA 0 0 sky130_fd_pr__res_high_po w=1.41 l=107.34
@@ -129,12 +142,12 @@ let gate_8_ohm = (v(gt8) - v(xgt8.a8))/1u
 let chopper_ohm = (v(cr1) - v(gmid))/1u
 let segment_ohm = 0.1/(-i(vseg))
 print {names}
-save v(oin) v(od) v(ov) v(oim) i(vipin) i(vinin) i(vipd) i(vind) i(vipv) i(vinv) v(xvref.mid) v(vrefb) v(vdd)
+save v(oin) v(od) v(ov) v(oim) v(fo) v(fr) i(vfy) i(vipin) i(vinin) i(vipd) i(vind) i(vipv) i(vinv) v(xvref.mid) v(vrefb) v(vdd)
 
 alterparam acdiff=1
 reset
 ac {sweep}
-write model_differential.raw v(oin) v(od) v(ov) v(oim) i(vipin) i(vinin) i(vipd) i(vind) i(vipv) i(vinv)
+write model_differential.raw v(oin) v(od) v(ov) v(oim) i(vipin) i(vinin) i(vipd) i(vind) i(vipv) i(vinv) v(fo) v(fr)
 
 alterparam acdiff=0
 alterparam accm=1
@@ -152,7 +165,7 @@ alterparam acdd=0
 alterparam acout=1
 reset
 ac {sweep}
-write model_output.raw v(oin) v(od) v(ov)
+write model_output.raw v(oin) v(od) v(ov) i(vfy)
 
 alterparam acout=0
 alterparam acdiff=1
@@ -325,6 +338,9 @@ def parameters(folder, stdout, corner, spread):
             "vref": opamp("vref", "v(ov)", ("vipv", "vinv"), op["offset_vref"], "model_noise_vref.raw", ADC_FARAD),
         },
         divider=supply["v(xvref.mid)"] / ripple,
+        filter=differential["v(fo)"] - differential["v(fr)"],
+        # ngspice gives a source's current into its positive pin
+        filter_admittance=-output["i(vfy)"],
         gain_network={"ratio_32": 1 / op["feedback_32"], "ratio_8": 1 / op["feedback_8"],
                       "string_ohm": op["string_ohm"], "gate_32_ohm": op["gate_32_ohm"],
                       "gate_8_ohm": op["gate_8_ohm"]},

@@ -36,14 +36,20 @@ LOOPS = (("in1_32", "in1", "pm_in1"), ("in2_32", "in2", "pm_in2"),
          ("diff", "diffamp", "pm_diff"), ("vref", "the VREF buffer", "pm_vref"))
 
 LAYOUTS = (
-    ("tickbridge", "The macro: inamp below a channel of met5 tracks, and bias, vref and diffamp above it."),
+    ("tickbridge", "The macro: inamp below a channel of met5 tracks, and bias, vref, diffamp and the output "
+                   "filter above it."),
     ("inamp", "inamp: the string of 64 segments in order in one row with dummies, in1 and in2 mirrored about "
               "its axis, each input pair and pmos load in common centroid."),
     ("diffamp", "diffamp: its four gain resistors and two shunts in a common-centroid row with dummies."),
     ("vref", "vref: the divider in one row with dummies, the 8 pF beside it, the buffer on the right."),
     ("bias", "bias: the nmos mirror units interdigitated in one row with dummies, the filter capacitors "
              "on their own return rails."),
+    ("outfilt", "outfilt: the four RF segments in one row with dummies, CD and CG in stacked MIM sites beside "
+                "them."),
 )
+# the psr bench's three output levels: file, label, line style
+LEVELS = (("psr_supply.raw", "balanced", "-"), ("psr_supply_high.raw", "+0.5 V", "--"),
+          ("psr_supply_low.raw", "-0.5 V", ":"))
 
 RECORD_ARRAYS = (("frequency_hz", "supply_gain_db", "supply_phase_deg"), ("noise_frequency_hz", "noise_density_nv"))
 RECORD_NUMBERS = ("supply_gain_1m_db", "transistor_supply_gain_1m_db", "delta_db")
@@ -530,7 +536,8 @@ def finish(figure, axes, source):
     for axis in axes:
         axis.grid(True, which="both", linewidth=0.3)
         axis.tick_params(which="both", labelsize=7)
-    axes[0].legend(fontsize=7, ncol=2)
+    crowded = len(axes[0].get_lines()) > 12
+    axes[0].legend(fontsize=6 if crowded else 7, ncol=3 if crowded else 2)
     figure.tight_layout()
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=100, metadata={"Software": "tickbridge/datasheet.py", "Source": source})
@@ -572,6 +579,25 @@ def supply_plot(run, corners, values, records, limit, source):
     axis.set_xlabel("frequency (Hz)", fontsize=8)
     axis.set_ylabel("(OUT - VREF) / VDD (dB)", fontsize=8)
     return finish(figure, [axis], source)
+
+
+def levels_plot(run, corners, limit, source):
+    """Supply gain at the pins and at the ADC's capacitors, 100 kHz to 100 MHz, at the three levels."""
+    figure, axes = new_figure(2, height=5.5)
+    for index, corner in enumerate(corners):
+        folder = run_folder(run, "psr", corner)
+        for name, level, style in LEVELS:
+            plot = read_plot(folder, name, ("v(out)", "v(vref)", "v(adco)", "v(adcr)", "v(vdd)"))
+            band = plot.scale >= 1e5 * (1 - 1e-9)
+            for axis, (plus, minus) in zip(axes, (("v(out)", "v(vref)"), ("v(adco)", "v(adcr)"))):
+                gain = (plot[plus] - plot[minus]) / plot["v(vdd)"]
+                axis.semilogx(plot.scale[band], measure.db(gain[band]), color=colour(index), linewidth=1,
+                              linestyle=style, label=f"{corner}, {level}" if axis is axes[0] else None)
+    for axis, where in zip(axes, ("pins", "ADC capacitors")):
+        axis.plot([1e6, 1e8], [limit, limit], color="black", linewidth=1.5)
+        axis.set_ylabel(f"at the {where} (dB)", fontsize=8)
+    axes[-1].set_xlabel("frequency (Hz)", fontsize=8)
+    return finish(figure, axes, source)
 
 
 def noise_plot(run, corners, values, records, source):
@@ -815,6 +841,9 @@ def build(config_path, run, out):
     limit = next((row.high for row in rows if row.name == "supply_gain_1m"), None)
     if limit is None:
         raise DatasheetError(f"{config_path} has no row supply_gain_1m with a max")
+    hf_limit = next((row.high for row in rows if row.name == "supply_gain_hf_pins"), None)
+    if hf_limit is None:
+        raise DatasheetError(f"{config_path} has no row supply_gain_hf_pins with a max")
     records = {corner: read_model_record(run_folder(run, "model", corner) / "model_records.json", corner)
                for corner in names}
     check_records(records, values)
@@ -825,6 +854,13 @@ def build(config_path, run, out):
          "supply gain",
          f"Supply gain (OUT - VREF) / VDD at gain 32. Solid: transistors ({kinds['psr']}), "
          "spec/psr/CORNER/psr_supply.raw. Dashed: the model, spec/model/CORNER/model_records.json."),
+        ("supply_gain_levels.png", levels_plot(run, names, hf_limit, f"{tag}, spec/psr"),
+         "supply gain to 100 MHz",
+         f"Supply gain at gain 32 from 100 kHz to 100 MHz, OUT - VREF at the pins (top) and the difference of "
+         f"the ADC's two sampling capacitors in track (bottom), with the bridge balanced (solid) and OUT - VREF "
+         f"set to +0.5 V (dashed) and -0.5 V (dotted) by a clean source in series with INP. The bar is the "
+         f"limit from 1 to 100 MHz. Transistors ({kinds['psr']}), spec/psr/CORNER/psr_supply.raw, "
+         "psr_supply_high.raw and psr_supply_low.raw."),
         ("input_noise.png", noise_plot(run, names, values, records, f"{tag}, spec/noise and spec/model"),
          "input noise",
          f"Input-referred noise density at gain 32, with its rms from 10 Hz to 10 kHz. Solid: transistors "

@@ -4,7 +4,10 @@ Each op-amp is its measured open-loop response as a linear three-port: the outpu
 current drawn by each input are Gp vp + Gn vn + S vdd, with Gp per volt on the non-inverting
 input, Gn per volt on the inverting one and S per volt of supply ripple, complex over
 frequency and taken with the next stage as load. The resistor networks are ideal ratios whose
-values come from the same block simulations.
+values come from the same block simulations. The output filter passes OUT_I - VREF_I to
+OUT - VREF by its differential transfer H, from a block simulation of the cell driven in
+anti-phase into the ADC's 2 pF on each pin, so every supply path reaches the pins times H. Its
+input admittance Yf, one input driven and the other held, loads diffamp and the VREF buffer.
 
 The chopped mode takes D0 with CHOP low and D1 with CHOP high, CHOP_INTERVAL apart, and reads
 (D0 - D1)/2 as G (INP - INN). Its noise is an estimate from .noise, since ngspice's devices are
@@ -45,6 +48,8 @@ class Parameters:
     frequency_hz: np.ndarray
     opamps: dict
     divider: np.ndarray
+    filter: np.ndarray
+    filter_admittance: np.ndarray
     gain_network: dict
     diffamp_segment_ohm: float
     chopper_ohm: float
@@ -57,6 +62,7 @@ class Result:
     gain: int
     frequency_hz: np.ndarray
     supply_paths: dict
+    filter: np.ndarray
     supply_gain: np.ndarray
     gain_errors: dict
     gain_error: float
@@ -87,6 +93,14 @@ def follower_parts(opamp, vin):
     return gp * vin / (1 - gn), supply / (1 - gn)
 
 
+def loaded_follower_parts(opamp, vin, frequency, admittance):
+    """Unity follower driving its characterisation resistor and an admittance Y in place of its
+    characterisation load: out (1 + Zo Y') = Gp vin + Gn out + S vdd with the unloaded port."""
+    impedance, gp, gn, supply = open_circuit(opamp, frequency)
+    scale = 1 + impedance * (1 / opamp["load_ohm"] + admittance) - gn
+    return gp * vin / scale, supply / scale
+
+
 def input_pair_differential(opamp, ratio):
     """O1 - O2 per volt of INP - INN at low frequency, the string feeding back 1/ratio of
     O1 - O2, with the op-amp under its differential load."""
@@ -112,23 +126,23 @@ def difference_amplifier(params, o1, o2, ref, vdd):
 
         3 P + R i_P = O1 + REF
         3 N + R i_N = O2 + OUT
-        OUT = Gp P + Gn N + S vdd - Zo ((OUT - N)/R + s Cadc OUT)
+        OUT = Gp P + Gn N + S vdd - Zo ((OUT - N)/R + Yf OUT)
 
     with the op-amp's input currents i = Gp P + Gn N + S vdd of its input ports, and its
-    unloaded output port behind Zo driving the feedback resistor and the ADC.
+    unloaded output port behind Zo driving the feedback resistor and the output filter.
     """
     opamp = params.opamps["diff"]
     resistance = 2 * params.diffamp_segment_ohm
     frequency = np.asarray(params.frequency_hz, dtype=float)
     impedance, out_p, out_n, out_s = open_circuit(opamp, frequency)
-    adc = 2j * np.pi * frequency * opamp["load_farad"]
+    load = params.filter_admittance
     ip_p, ip_n, ip_s = port(opamp["input_p"])
     in_p, in_n, in_s = port(opamp["input_n"])
     ones, zeros = np.ones_like(out_p), np.zeros_like(out_p)
     matrix = np.stack([
         np.stack([3 + resistance * ip_p, resistance * ip_n, zeros], axis=-1),
         np.stack([resistance * in_p, 3 + resistance * in_n, -ones], axis=-1),
-        np.stack([-out_p, -out_n - impedance / resistance, 1 + impedance / resistance + impedance * adc], axis=-1),
+        np.stack([-out_p, -out_n - impedance / resistance, 1 + impedance / resistance + impedance * load], axis=-1),
     ], axis=-2)
     drive = np.stack([(o1 + ref) * ones - resistance * ip_s * vdd, o2 * ones - resistance * in_s * vdd,
                       out_s * vdd], axis=-1)
@@ -146,7 +160,7 @@ def difference_weights(params):
 # supply transfer
 
 def supply_paths(params):
-    """(OUT - VREF) per volt of VDD ripple, path by path; the paths add in phase.
+    """(OUT_I - VREF_I) per volt of VDD ripple ahead of the filter, path by path; the paths add in phase.
 
     VREF is the divider through the buffer plus the buffer's own supply path. O1 and O2 carry
     half the ripple as bridge common mode plus their own supply path. in1 and in2 are alike,
@@ -154,7 +168,9 @@ def supply_paths(params):
     """
     amps = params.opamps
     ref_weight, common_weight, diff_supply = difference_weights(params)
-    vref_divider, vref_supply = follower_parts(amps["vref"], params.divider)
+    frequency = np.asarray(params.frequency_hz, dtype=float)
+    vref_divider, vref_supply = loaded_follower_parts(amps["vref"], params.divider, frequency,
+                                                      params.filter_admittance)
     bridge, in_supply = follower_parts(amps["in"], BRIDGE_COMMON)
     return {
         "vref_divider": ref_weight * vref_divider,
@@ -282,7 +298,8 @@ def evaluate(params, gain=32, chop_interval=CHOP_INTERVAL):
         gain=gain,
         frequency_hz=params.frequency_hz,
         supply_paths=paths,
-        supply_gain=sum(paths.values()),
+        filter=params.filter,
+        supply_gain=sum(paths.values()) * params.filter,
         gain_errors=errors,
         gain_error=total_gain_error(errors),
         offsets=offset_parts,
@@ -351,6 +368,8 @@ def save(params, path):
         "frequency_hz": [float(value) for value in params.frequency_hz],
         "opamps": opamps,
         "divider": _complex_list(params.divider),
+        "filter": _complex_list(params.filter),
+        "filter_admittance": _complex_list(params.filter_admittance),
         "gain_network": {key: float(params.gain_network[key]) for key in NETWORK_KEYS},
         "diffamp_segment_ohm": float(params.diffamp_segment_ohm),
         "chopper_ohm": float(params.chopper_ohm),
@@ -422,6 +441,8 @@ def load(path):
             frequency_hz=frequency,
             opamps=opamps,
             divider=_read_complex(data["divider"], length, "divider"),
+            filter=_read_complex(data["filter"], length, "filter"),
+            filter_admittance=_read_complex(data["filter_admittance"], length, "filter_admittance"),
             gain_network=network,
             diffamp_segment_ohm=_scalar(data["diffamp_segment_ohm"], "diffamp_segment_ohm"),
             chopper_ohm=_scalar(data["chopper_ohm"], "chopper_ohm"),
@@ -431,7 +452,7 @@ def load(path):
         raise ModelError(f"{path}: no {error.args[0]} in the parameters") from None
     except (TypeError, ValueError) as error:
         raise ModelError(f"{path}: {error}") from None
-    values = [params.frequency_hz, params.divider, *params.gain_network.values(), params.diffamp_segment_ohm,
+    values = [params.frequency_hz, params.divider, params.filter, params.filter_admittance, *params.gain_network.values(), params.diffamp_segment_ohm,
               params.chopper_ohm]
     for opamp in opamps.values():
         values += [opamp[port_name][run] for port_name in PORTS for run in RUNS]

@@ -30,6 +30,15 @@ def at(plot, values, frequency):
     return measure.gain_at(plot.scale, values, frequency)
 
 
+def highest(plot, values, low, high):
+    """Highest magnitude in dB over the band, which must lie within the sweep."""
+    frequency = plot.scale
+    if frequency[0] > low or frequency[-1] < high * (1 - 1e-9):
+        raise SystemExit(f"sweep {frequency[0]:g} to {frequency[-1]:g} Hz misses {low:g} to {high:g} Hz")
+    band = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    return float(np.max(20 * np.log10(np.abs(values[band]))))
+
+
 def psr():
     supply = load("psr_supply.raw")
     out = supply["v(out)"] - supply["v(vref)"]
@@ -37,6 +46,18 @@ def psr():
     show("supply_gain_1m_db", measure.db(at(supply, out / ripple, 1e6)))
     show("supply_gain_1k_db", measure.db(at(supply, out / ripple, 1e3)))
     show("supply_gain_max_db", float(np.max(20 * np.log10(np.abs(out / ripple)))))
+
+    # 1 to 100 MHz at the pins and at the adc's capacitors in track, at three output levels
+    for level, plot in (("", supply), ("_high", load("psr_supply_high.raw")), ("_low", load("psr_supply_low.raw"))):
+        vdd = plot["v(vdd)"]
+        pins = highest(plot, (plot["v(out)"] - plot["v(vref)"]) / vdd, 1e6, 100e6)
+        adc = highest(plot, (plot["v(adco)"] - plot["v(adcr)"]) / vdd, 1e6, 100e6)
+        show(f"supply_gain_hf_pins{level}_db", pins)
+        show(f"supply_gain_hf_adc{level}_db", adc)
+        show(f"out_ripple_hf{level}_db", highest(plot, plot["v(out)"] / vdd, 10e6, 100e6))
+        show(f"vref_ripple_hf{level}_db", highest(plot, plot["v(vref)"] / vdd, 10e6, 100e6))
+    inner = (supply["v(xdut.out_i)"] - supply["v(xdut.vref_i)"]) / ripple
+    show("filter_1m_db", measure.db(at(supply, out / ripple, 1e6) / at(supply, inner, 1e6)))
 
     # shares at 1 MHz, each over the ripple at the pin
     o1, o2 = supply["v(xdut.o1)"], supply["v(xdut.o2)"]
@@ -104,8 +125,8 @@ LOOPS = {
     "in2": (("v(d2)", "v(o2)", "i(vb2)"), 1),
     "cm": (("v(d1)", "v(o1)", "i(vb1)"), ("v(d2)", "v(o2)", "i(vb2)"), 1),
     "dm": (("v(d1)", "v(o1)", "i(vb1)"), ("v(d2)", "v(o2)", "i(vb2)"), -1),
-    "diff": (("v(out)", "v(sout)", "i(vb4)"), 1),
-    "vref": (("v(vref)", "v(svref)", "i(vb3)"), 1),
+    "diff": (("v(out_i)", "v(sout_i)", "i(vb4)"), 1),
+    "vref": (("v(vref_i)", "v(svref_i)", "i(vb3)"), 1),
 }
 
 NAMES = {
@@ -202,7 +223,7 @@ def step():
 # capacitor, about 40 % of the step at once, so their slope is read above that. the sense
 # steps take 20 ns to pass, and VREF keeps its rate only to about 60 % of its 0.4 V step.
 SLEW_EDGES = (("in1", "v(o1)", 1e-6, (0.5, 0.9)), ("in2", "v(o2)", 1e-6, (0.5, 0.9)),
-              ("diff", "v(out)", 7e-6, (0.4, 0.7)), ("vref", "v(vref)", 13e-6, (0.3, 0.6)))
+              ("diff", "v(out_i)", 7e-6, (0.4, 0.7)), ("vref", "v(vref_i)", 13e-6, (0.3, 0.6)))
 
 
 def slew():
