@@ -302,3 +302,45 @@ chopper and the power-down switches, unless a row names another run.
        and the macro signed off as well, ``.ci/run`` on a clean clone of commit 9169342, with an
        empty HOME and nothing else running, took 13 min 37 s wall and 87 CPU minutes for all six
        configurations.
+
+Review of the third release
+---------------------------
+
+The plan's output filter was read against the landed circuit before the cell was drawn. Figures
+in this table come from ``signoff run signoff/tickbridge.toml`` at commit e940f39 (SIGNOFF PASS),
+which simulates the front end on the five extracted cells, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - CD filters only OUT - VREF. Each pin keeps the common part of the two op-amps' ripple,
+       and at OUT - VREF of -0.5 V the ADC's two sampling switches conduct unequally and turn
+       common ripple into a difference. A row read with the bridge balanced, where both
+       switches sit at VREF, can't see it.
+     - defeats the 10 to 100 MHz aim at the ADC
+     - CG of 13.6 pF from each pin to VSS, equal on both lines, for a common-mode corner near
+       3.4 MHz with RF of 3 kOhm. psr prints each pin's own ripple from 10 to 100 MHz and reads
+       the highest supply gain from 1 to 100 MHz at the ADC's sampling capacitors in track as
+       well as at the pins, at +0.5 and -0.5 V as well as balanced.
+     - supply_gain_hf_adc, _high and _low at every corner: -33.9 dB worst (ss_cold, +0.5 V),
+       and over the 40 mismatch samples -32.0 dB (ss_cold sample 2), against -30 dB. Each
+       pin's own ripple from 10 to 100 MHz is -33.0 dB at most (OUT, ff_hot, +0.5 V).
+   * - T6
+     - The supply path above 1 MHz depends on the output level, and is largest at OUT - VREF
+       of +0.5 V, so a corner near 2 MHz would leave about -28 dB at 10 MHz there.
+     - misses the 10 MHz aim at the top of the swing
+     - A differential corner near 0.9 MHz (RF of 3 kOhm, CD of 20.4 pF, CG of 13.6 pF), held
+       within 0.6 to 1.5 MHz by outfilt's own row. RF of 4 kOhm put it at 0.53 MHz at ss_hot
+       (signoff sim of the corner bench on the schematic at commit 0bf5eff).
+       Every supply row of the filter is read at +0.5, 0 and -0.5 V, the level set by a clean
+       source in series with INP. diffamp's output stage is unchanged.
+     - supply_gain_hf_pins, _high and _low at every corner: -35.0 dB worst (ff_hot, +0.5 V),
+       and over mismatch -33.4 dB (ff_hot sample 2). ``signoff run signoff/outfilt.toml`` at
+       the same commit: corner 0.685 MHz (ss_hot) to 1.117 MHz (ff_hot).

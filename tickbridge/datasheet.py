@@ -69,7 +69,7 @@ NAMES = {
     "pm_in2": "Phase margin of in2, gain 32",
     "pm_in1_gain8": "Phase margin of in1, gain 8",
     "pm_in2_gain8": "Phase margin of in2, gain 8",
-    "pm_diff": "Phase margin of diffamp with the ADC load",
+    "pm_diff": "Phase margin of diffamp with the output filter and the ADC load",
     "pm_vref": "Phase margin of the VREF buffer",
     "pm_pair_common": "Phase margin of in1 and in2 in common mode, gain 32",
     "pm_pair_differential": "Phase margin of in1 and in2 in differential mode, gain 32",
@@ -105,16 +105,23 @@ NAMES = {
     "t_chop": "t_chop, OUT - VREF within 0.01 % of a 1 V step after a CHOP toggle",
     "chop_supply_gain_1m": "Chopped supply gain at 1 MHz, pairs not locked to the ripple",
 }
+for _where, _words in (("pins", "at the pins"), ("adc", "at the ADC's sampling capacitors")):
+    for _level, _state in (("", "bridge balanced"), ("_high", "OUT - VREF at +0.5 V"),
+                           ("_low", "OUT - VREF at -0.5 V")):
+        NAMES[f"supply_gain_hf_{_where}{_level}"] = f"Highest supply gain, 1 to 100 MHz, {_words}, {_state}"
+        NAMES[f"supply_gain_hf_{_where}{_level}_mismatch"] = (f"Highest supply gain, 1 to 100 MHz, {_words}, "
+                                                              f"{_state}, over mismatch")
 
 DIAGRAM = """\
- VDD ─┬─ bridge ─┬─ INP ─▶ in1 (opamp_n) ─── O1 ──┬──────────────┬─▶ diffamp (opamp_p) ─▶ OUT ─▶ ADC
-      │          │             ▲ FB1              │   gainnet    │        ▲ REF
-      │          │             └── gates ◀── taps ┤  64 x 1.25k  │        │
-      │          │             ┌── gates ◀── taps ┤  SEL32       │        │
-      │          └─ INN ─▶ in2 (opamp_n) ─── O2 ──┴──────────────┴─▶      │
-      │                                                                    │
-      └─ 400k ─┬─ 400k ─ VSS, 8 pF ─▶ vref buffer (opamp_vref) ▶ VREF ─────┴─▶ ADC
- IBIAS ─▶ bias ─▶ one tail line for in1 and in2, sunk currents for diffamp and the vref buffer"""
+ VDD ─┬─ bridge ─┬─ INP ─▶ in1 (opamp_n) ─── O1 ──┬──────────────┬─▶ diffamp (opamp_p) ─ OUT_I ── RF ──┬─▶ OUT ─▶ ADC
+      │          │             ▲ FB1              │   gainnet    │        ▲ REF                        │
+      │          │             └── gates ◀── taps ┤  64 x 1.25k  │        │                           CD
+      │          │             ┌── gates ◀── taps ┤  SEL32       │        │                            │
+      │          └─ INN ─▶ in2 (opamp_n) ─── O2 ──┴──────────────┴─▶      │                            │
+      │                                                                   │                            │
+      └─ 400k ─┬─ 400k ─ VSS, 8 pF ─▶ vref buffer (opamp_vref) ─ VREF_I ──┴────────────────────── RF ──┴─▶ VREF ─▶ ADC
+ IBIAS ─▶ bias ─▶ one tail line for in1 and in2, sunk currents for diffamp and the vref buffer
+                                                       outfilt: RF, CD, and CG from OUT and from VREF to VSS"""
 
 PINS = (
     ("VDD, VSS", "supply", "1.62 to 1.98 V, -40 to 85 C"),
@@ -124,9 +131,10 @@ PINS = (
     ("SEL8", "input", "not decoded, because SEL32 takes priority"),
     ("PD", "input", "power-down, 1.8 V CMOS, high turns every current of the front end off"),
     ("CHOP", "input", "input polarity, 1.8 V CMOS, low passes INP to in1 and INN to in2, high swaps them"),
-    ("OUT", "output", "VREF + gain (INP - INN), load at most one sampling switch and 2 pF"),
-    ("VREF", "output", "VDD/2, filtered, the ADC mid-scale, load at most one sampling switch and 2 pF "
-                       "with no external decoupling"),
+    ("OUT", "output", "VREF + gain (INP - INN) through the output filter, load at most one sampling switch "
+                      "and 2 pF"),
+    ("VREF", "output", "VDD/2, the ADC mid-scale, through the output filter, load at most one sampling switch "
+                       "and 2 pF with no external decoupling"),
 )
 
 CODES = (("00", "low", "low", "8"), ("01", "low", "high", "32"),
@@ -148,13 +156,15 @@ DESIGN = (
     "resistor and a cap_mim_m3_1 capacitor. The VREF divider is two 400 kOhm halves of res_high_po, "
     "filtered by 8 pF, and every current derives from IBIAS. A chopper of four transmission gates sits "
     "between the input pins and in1 and in2, and power-down switches in the bias block and the VREF "
-    "divider turn the front end off.",
+    "divider turn the front end off. diffamp and the VREF buffer close their loops at OUT_I and VREF_I "
+    "ahead of a passive output filter (outfilt), 3 kOhm in each line with 20.4 pF across OUT and VREF and "
+    "13.6 pF from each to VSS, which drives the pins and holds the supply gain under -30 dB up to 100 MHz.",
 
-    "Every block is drawn: bias, inamp (the chopper, in1, in2 and the gain network), vref and diffamp, each "
-    "by its own script under layout/ on units from the kit's Magic generators, and each is extracted by "
-    "Magic (capacitance only). Every testbench of the front end simulates the four extractions. The macro "
-    "(layout/macro.py) places the four cells, wires them on met4 and met5 and brings every pin out on met5 "
-    "at its left and right edges, and Magic writes its LEF.",
+    "Every block is drawn: bias, inamp (the chopper, in1, in2 and the gain network), vref, diffamp and "
+    "outfilt, each by its own script under layout/ on units from the kit's Magic generators, and each is "
+    "extracted by Magic (capacitance only). Every testbench of the front end simulates the five "
+    "extractions. The macro (layout/macro.py) places the five cells, wires them on met4 and met5 and brings "
+    "every pin out on met5 at its left and right edges, and Magic writes its LEF.",
 )
 
 

@@ -8,14 +8,15 @@ ripple on VDD reaches the output at least 30 dB down at every corner. Half of th
 arrives as input common mode, since the bridge hangs from the same supply.
 
 ```
- VDD ─┬─ bridge ─┬─ INP ─▶ in1 (opamp_n) ─── O1 ──┬──────────────┬─▶ diffamp (opamp_p) ─▶ OUT ─▶ ADC
-      │          │             ▲ FB1              │   gainnet    │        ▲ REF
-      │          │             └── gates ◀── taps ┤  64 x 1.25k  │        │
-      │          │             ┌── gates ◀── taps ┤  SEL32       │        │
-      │          └─ INN ─▶ in2 (opamp_n) ─── O2 ──┴──────────────┴─▶      │
-      │                                                                    │
-      └─ 400k ─┬─ 400k ─ VSS, 8 pF ─▶ vref buffer (opamp_vref) ▶ VREF ─────┴─▶ ADC
+ VDD ─┬─ bridge ─┬─ INP ─▶ in1 (opamp_n) ─── O1 ──┬──────────────┬─▶ diffamp (opamp_p) ─ OUT_I ── RF ──┬─▶ OUT ─▶ ADC
+      │          │             ▲ FB1              │   gainnet    │        ▲ REF                        │
+      │          │             └── gates ◀── taps ┤  64 x 1.25k  │        │                           CD
+      │          │             ┌── gates ◀── taps ┤  SEL32       │        │                            │
+      │          └─ INN ─▶ in2 (opamp_n) ─── O2 ──┴──────────────┴─▶      │                            │
+      │                                                                   │                            │
+      └─ 400k ─┬─ 400k ─ VSS, 8 pF ─▶ vref buffer (opamp_vref) ─ VREF_I ──┴────────────────────── RF ──┴─▶ VREF ─▶ ADC
  IBIAS ─▶ bias ─▶ one tail line for in1 and in2, sunk currents for diffamp and the vref buffer
+                                                       outfilt: RF, CD, and CG from OUT and from VREF to VSS
 ```
 
 in1 and in2 are two-stage NMOS-input op-amps whose feedback taps come from one string of 64
@@ -29,9 +30,13 @@ has no logic of its own, because the gain select is decoded by transistors in th
 and the ADC clock belongs to the testbench, so there is no logic bench, logic flow or logic
 fault.
 
-The front end is four drawn cells: bias, inamp (the chopper, in1, in2 and the gain network),
-vref (the divider, its filter and the VREF buffer) and diffamp. Every bench of the front end
-simulates their extractions, and the macro that places them is delivered as one GDS and a LEF
+diffamp and the VREF buffer close their loops at OUT_I and VREF_I, ahead of a passive output
+filter (outfilt) that drives the pins OUT and VREF and holds the supply gain under -30 dB up to
+100 MHz (section Output filter).
+
+The front end is five drawn cells: bias, inamp (the chopper, in1, in2 and the gain network),
+vref (the divider, its filter and the VREF buffer), diffamp and outfilt. Every bench of the front
+end simulates their extractions, and the macro that places them is delivered as one GDS and a LEF
 (section Layout).
 
 ## Pins
@@ -45,8 +50,8 @@ simulates their extractions, and the macro that places them is delivered as one 
 | SEL8 | input | not decoded, since SEL32 takes priority: codes 00 and 10 (SEL8, SEL32) give 8, codes 01 and 11 give 32 |
 | PD | input | power-down, 1.8 V CMOS: high turns every current of the IP off and leaves OUT and VREF undriven |
 | CHOP | input | input polarity, 1.8 V CMOS: low passes INP to in1 and INN to in2, high swaps them |
-| OUT | output | VREF + gain (INP - INN); load at most one sampling switch and 2 pF |
-| VREF | output | VDD/2, filtered, the ADC mid-scale; load at most one sampling switch and 2 pF, with no external decoupling |
+| OUT | output | VREF + gain (INP - INN), through the output filter; load at most one sampling switch and 2 pF |
+| VREF | output | VDD/2, the ADC mid-scale, through the output filter; load at most one sampling switch and 2 pF, with no external decoupling |
 
 The subcircuit tickbridge takes its ports in the order VDD VSS INP INN IBIAS SEL8 SEL32 PD CHOP
 OUT VREF.
@@ -109,6 +114,50 @@ ngspice's default tolerances and steps of 5 ns at most. The run with CHOP held s
 bench resolves: its floor is 0.005 uV at most at the five corners in the sign-off run at 64c2671,
 against a row of 0.1 uV.
 
+## Output filter
+
+diffamp and the VREF buffer drive the pins through outfilt, a passive filter of the kind placed
+between a SAR ADC and its driver. Both op-amps close their loops at their own outputs, OUT_I and
+VREF_I, and diffamp's REF resistor takes VREF_I, so no DC current flows in the filter's resistors
+and the filter adds no gain error. The ADC sees a capacitive source.
+
+| element | value | drawn as |
+|---|---|---|
+| RF, OUT_I to OUT and VREF_I to VREF | 3 kOhm each | two res_high_po segments of 1.41 x 5.44 um a line, the four in one row with a dummy at each end |
+| CD, OUT to VREF | 20.4 pF | six stacked MIM sites |
+| CG, OUT to VSS and VREF to VSS | 13.6 pF each | four stacked MIM sites a line |
+
+A stacked site is a cap_mim_m3_2 unit of 29 um over a cap_mim_m3_1 unit of 29 um (1.70 pF
+each), with the middle plate (met4) on OUT, or on VREF in the VREF line's CG sites. CD passes
+OUT - VREF with a corner of 1/(2 pi 2RF (CD + CG/2 + 1 pF)), 0.88 MHz at tt, and holds ten
+times the ADC's 2 pF, so that a sample's charge moves OUT - VREF by under a tenth of its change
+since the last sample. CG sets a common-mode corner of 1/(2 pi RF (CG + 2 pF)), about 3.4 MHz,
+because each pin keeps the common part of the two op-amps' ripple, and the ADC's two sampling
+switches turn it into a difference where they conduct unequally at the ends of the swing.
+
+The supply path above 1 MHz depends on the output level, so the psr bench reads it with the
+bridge balanced and with OUT - VREF set to +0.5 and -0.5 V by a clean source in series with INP.
+An unbalanced bridge would move its true signal with VDD, which is the sensor's ratiometric output
+and not the IP's supply path. At each level the bench reads OUT - VREF at the pins and the
+difference of the ADC's two sampling capacitors with both switches closed, and prints the highest
+supply gain from 1 to 100 MHz for each, and the highest ripple of OUT and of VREF alone from 10 to
+100 MHz. The rows of the project's own hold each of the six figures to -30 dB at every corner and
+over the mismatch samples of supply_gain_1m_mismatch. In the sign-off run at commit e940f39 the
+worst is -35.0 dB at the pins (ff_hot, +0.5 V) and -33.9 dB at the capacitors (ss_cold, +0.5 V),
+and over mismatch -33.4 and -32.0 dB. At 1 MHz the filter passes OUT_I - VREF_I to the pins 2.6 to
+5.1 dB down, and the specification's row moves from -41.7 dB (commit 64c2671) to -43.6 dB worst
+(ff_hot).
+
+A corner of 0.9 MHz is a compromise between the attenuation at 10 MHz and the spread of the corner
+with the resistor and capacitor corners, which outfilt's own row holds within 0.6 to 1.5 MHz
+(section Layout). RF of 4 kOhm put the corner at 0.53 MHz at ss_hot (`signoff sim` of the corner
+bench on the schematic at commit 0bf5eff). The other remedy, a smaller supply path in diffamp's
+output stage at the top of the swing, was not taken, because the filter alone meets every supply
+row and diffamp stays as drawn and signed off. The op-amps now slew into the filter's capacitance
+through RF: in `signoff sim signoff/tickbridge.toml slew` at commit e940f39 diffamp's rising edge
+is 1.1 V/us at ss_cold, where it was 13.0 V/us into the ADC alone at commit c750612, and every
+settling row is met with the filter in place.
+
 ## Layout
 
 Every cell is drawn by a short klayout.db script under layout/ on unit devices from the kit's
@@ -116,8 +165,8 @@ Magic generators, and layout/draw.py holds the steps that the scripts share (the
 straps, labels, and the op-amp column that diffamp and vref both use). Each cell has an analog
 configuration of its own under signoff/, whose run checks it with the kit's KLayout deck and
 Magic's full rules for DRC, with Magic and netgen for LVS, extracts its capacitance and holds the
-cell's own rows on that extraction. The front end's configuration lists exactly these four cells,
-each with its layout, so that every one of its benches simulates the four extractions.
+cell's own rows on that extraction. The front end's configuration lists exactly these five cells,
+each with its layout, so that every one of its benches simulates the five extractions.
 
 | cell | contents | matching | size, um | its own rows, worst of four corners |
 |---|---|---|---|---|
@@ -125,9 +174,11 @@ each with its layout, so that every one of its benches simulates the four extrac
 | vref | divider, 8 pF filter, VREF buffer | divider in one row with a dummy at each end, MID screened by VSS and kept from VDD wiring | 150.1 x 230.5 | phase margin of the buffer, 64.2 deg (55) |
 | bias | reference diode, mirrors, cascodes, filters, PD switches | nmos mirror units interdigitated in one row with dummies, pmos pair ABBA, filter capacitors on return rails of their own | 109.2 x 111.9 | output currents against nominal (own): IB_DIFF -3.0 %, IB_VREF -3.1 %, tail unit -2.4 % (±5 %); VDD current in PD (own) 0.031 nA at tt (10 nA), 2.7 nA (200 nA) |
 | diffamp | opamp_p, gain resistors and shunts | four gain resistors and two shunts as twelve segments in one common-centroid row with dummies, pair ABBA ABBA | 141.5 x 127.6 | phase margin alone, 60.3 deg (55) |
+| outfilt | RF, CD and CG of the output filter | the four RF segments in the order RO1 RR1 RR2 RO2 in one row with a dummy at each end; 14 equal stacked MIM sites in two columns, OUT and VREF run as a pair of trunks between them | 89.4 x 222.0 | differential corner (own), 0.685 MHz at ss_hot and 1.117 MHz at ff_hot (0.6 to 1.5 MHz) |
 
 The figures come from `signoff run` on signoff/inamp.toml, vref.toml, bias.toml and diffamp.toml
-at commit 64c2671 (each SIGNOFF PASS). Limits are in parentheses, and "own" marks a row of the
+at commit 64c2671 and on signoff/outfilt.toml at commit e940f39 (each SIGNOFF PASS). The first
+four cells' sources are the same at both commits. Limits are in parentheses, and "own" marks a row of the
 project's own. Each op-amp's loop is broken at its output with its next stage's load in place:
 inamp's at OUT1 and OUT2, which leave the cell apart from the string ends END1 and END2 and are
 joined to them in the top level, and the buffers' between OUT and SENSE. Schematics carry no
@@ -138,28 +189,38 @@ feed-forward capacitor into four 24.905 um units), and the 150 um filter resisto
 
 ![inamp layout](doc/inamp_layout.png)
 
-![diffamp layout](doc/diffamp_layout.png) ![vref layout](doc/vref_layout.png) ![bias layout](doc/bias_layout.png)
+![diffamp layout](doc/diffamp_layout.png) ![vref layout](doc/vref_layout.png) ![bias layout](doc/bias_layout.png) ![outfilt layout](doc/outfilt_layout.png)
+
+outfilt's corner is read by benches/outfilt_corner.sp, which drives OUT_I and VREF_I in
+anti-phase at mid-supply with 2 pF on each pin. Its extraction holds 2.18 pF of wiring, mostly at
+the edges of the stacked plates (0.88 pF from OUT to VREF), which lowers the corner by about 4 %
+from the schematic's. The planted fault outfilt_upper_plates_floating leaves out the met5 strap of
+the stacked site, so that every cap_mim_m3_2 unit floats, and the corner row catches it at
+2.13 MHz (ff_hot). The cell is 19,854 um2, against the 12,000 um2 that the plan budgets for the
+filter: the 14 sites hold 47.6 pF where the plan counted 44 pF, each needs a 31.5 um pitch for
+the spacing of its capm2 and met5 to the next site, and the RF row takes a column of its own.
 
 ### Macro
 
 ![tickbridge macro](doc/tickbridge_layout.png)
 
-layout/macro.py places inamp below a routing channel and bias, vref and diffamp in a row above
-it. Each port of a cell rises on a via stack to met4 and drops on met4 to a met5 track of its net
+layout/macro.py places inamp below a routing channel and bias, vref, diffamp and outfilt in a
+row above it, with outfilt at the right end next to the pins OUT and VREF. Each port of a cell rises on a via stack to met4 and drops on met4 to a met5 track of its net
 in the channel, and the script stops with an error where a drop would cross another net's or run
 over a cell's met4 or MIM plate. OUT1 and END1 (OUT2 and END2) join on one track that runs to
-diffamp's INP (INN), diffamp's OUT and SENSE join on the track of OUT, and vref's VREF and SENSE
-on that of VREF together with diffamp's REF. The tracks of the pins run out to the macro's edge.
+diffamp's INP (INN), diffamp's OUT and SENSE join on the track of OUT_I with outfilt's OUT_I, and
+vref's VREF and SENSE on that of VREF_I together with diffamp's REF and outfilt's VREF_I. Only
+outfilt's OUT and VREF reach the pins. The tracks of the pins run out to the macro's edge.
 `make layout` writes build/layout/tickbridge.gds and then Magic writes build/layout/tickbridge.lef
 from it (`port makeall` on the pin labels, then `lef write -hide`): the macro's size, each pin on
 met5, and the rest of the metal as one obstruction a layer.
 
-The macro is 452.9 x 673.1 um, 0.305 mm2 with its 10 um margin, and its extraction holds
-6.27 pF of wiring capacitance, of which the four cells hold 5.56 pF. Its own configuration,
-signoff/macro.toml, runs DRC, LVS, extraction and the LEF check on the whole macro, and the
-front end's psr, gain and step decks on its extraction. In its run at commit 64c2671 (SIGNOFF
-PASS) the supply gain at 1 MHz is -41.5 dB worst (ff_hot, limit -30 dB), the gain error 0.76 %
-(ff_hot, 2 %) and the settling 9.2 us (ss_hot, 15 us).
+The macro is 558.3 x 679.5 um, 0.379 mm2 with its 10 um margin (0.305 mm2 before the output
+filter), and its extraction holds 8.51 pF of wiring capacitance, of which the five cells hold
+7.74 pF. Its own configuration, signoff/macro.toml, runs DRC, LVS, extraction and the LEF check
+on the whole macro, and the front end's psr, gain and step decks on its extraction. In its run at
+commit e940f39 (SIGNOFF PASS) the supply gain at 1 MHz is -43.4 dB worst (ff_hot, limit -30 dB),
+the gain error 0.76 % (ff_hot, 2 %) and the settling 9.5 us (ss_hot, 15 us).
 
 | pin | edge | met5 track, y, um |
 |---|---|---|
@@ -172,18 +233,17 @@ PASS) the supply gain at 1 MHz is -41.5 dB worst (ff_hot, limit -30 dB), the gai
 | VSS | left | 389.4 to 393.4 |
 | VDD | left | 395.0 to 399.0 |
 | IBIAS | left | 400.6 to 402.2 |
-| VREF | right | 410.2 to 411.8 |
-| OUT | right | 413.4 to 415.0 |
+| VREF | right | 416.6 to 418.2 |
+| OUT | right | 419.8 to 421.4 |
 
 ## Results
 
-Every figure of the front end comes from `signoff run signoff/tickbridge.toml` at commit 64c2671
-(SIGNOFF PASS), which simulates all four cells from their extracted layouts (Magic, capacitance
+Every figure of the front end comes from `signoff run signoff/tickbridge.toml` at commit e940f39
+(SIGNOFF PASS), which simulates all five cells from their extracted layouts (Magic, capacitance
 only). doc/datasheet.rst is generated from the same run and gives each row with its limit. The
 figures of each cell alone and of the macro are in the section Layout, from the runs of their own
-configurations at the same commit. The slew rates come from `signoff sim signoff/tickbridge.toml
-slew --samples 0` at commit c750612, whose GDS files are those of 64c2671 byte for byte, because
-no row uses that bench and the sign-off leaves it out.
+configurations. The slew rates come from `signoff sim signoff/tickbridge.toml slew --samples 0`
+at the same commit, because no row uses that bench and the sign-off leaves it out.
 Mismatch columns give the worst of 10 fixed-seed samples at each of the four locked corners (40 in
 all), and for the residual offset at each of the five corners (50 in all). Corners: tt is tt,
 1.8 V, 27 C; ss_cold is ss, 1.62 V, -40 C with resistors and capacitors high; ss_hot is ss,
@@ -193,83 +253,89 @@ figure is in the normal mode (PD low, CHOP low) unless its row names a mode.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | fs_1v98_hot | mismatch, worst |
 |---|---|---|---|---|---|---|---|
-| supply gain at 1 MHz, dB | -30 | -42.7 | -43.7 | -42.2 | -41.7 | -42.7 | -35.6 |
-| supply gain at 1 MHz, model, dB | -30 (own) | -44.3 | -45.6 | -44.1 | -43.1 | -44.0 | |
-| model minus transistors at 1 MHz, dB | 3 | 1.61 | 1.91 | 1.93 | 1.38 | 1.32 | |
-| supply gain at 1 MHz from ADC samples, aggressor on, dB | -30 (own) | -43.3 | -46.9 | -43.7 | -42.8 | -43.2 | |
-| chopper path at 1 MHz, dB | -55 (own) | | | | | | -73.4 |
-| input-referred PSRR at 1 kHz, dB | 70 | 96.0 | 94.8 | 97.7 | 98.9 | 96.4 | 80.0 |
+| supply gain at 1 MHz, dB | -30 | -45.7 | -48.0 | -46.6 | -43.6 | -45.8 | -37.7 |
+| highest supply gain from 1 to 100 MHz at the pins, balanced / +0.5 V / -0.5 V, dB | -30 (own) | -45.6 / -38.6 / -41.1 | -48.0 / -42.6 / -44.0 | -46.6 / -40.1 / -42.9 | -42.5 / -35.0 / -38.2 | -45.1 / -38.0 / -41.2 | -37.7 / -33.4 / -34.4 |
+| the same at the ADC's sampling capacitors in track, dB | -30 (own) | -45.6 / -39.2 / -41.8 | -50.0 / -33.9 / -39.5 | -46.7 / -40.4 / -44.8 | -42.5 / -35.0 / -38.3 | -45.2 / -38.1 / -41.4 | -34.5 / -32.0 / -34.4 |
+| highest ripple of OUT alone from 10 to 100 MHz, balanced / +0.5 V / -0.5 V, dB | | -39.7 / -34.4 / -39.7 | -40.3 / -35.2 / -42.3 | -41.8 / -37.6 / -41.7 | -38.0 / -33.0 / -36.2 | -40.7 / -36.3 / -39.3 | -36.7 / -31.9 / -34.8 |
+| highest ripple of VREF alone from 10 to 100 MHz, balanced / +0.5 V / -0.5 V, dB | | -40.3 / -37.1 / -41.3 | -41.2 / -37.7 / -43.5 | -42.5 / -40.1 / -43.0 | -38.4 / -35.8 / -38.2 | -41.3 / -39.1 / -41.1 | -37.7 / -35.1 / -37.5 |
+| output filter at 1 MHz, OUT - VREF over OUT_I - VREF_I, dB | | -3.7 | -4.7 | -5.1 | -2.6 | -3.8 | |
+| supply gain at 1 MHz, model, dB | -30 (own) | -45.9 | -48.6 | -47.2 | -43.3 | -45.4 | |
+| model minus transistors at 1 MHz, dB | 3 | 0.15 | 0.64 | 0.54 | 0.29 | 0.32 | |
+| supply gain at 1 MHz from ADC samples, aggressor on, dB | -30 (own) | -46.0 | -43.7 | -47.9 | -43.5 | -45.7 | |
+| chopper path at 1 MHz, dB | -55 (own) | |  | |  | | -78.0 |
+| input-referred PSRR at 1 kHz, dB | 70 | 96.0 | 94.8 | 97.7 | 98.9 | 96.3 | 80.0 |
 | gain error at gain 32, % | 2 | 0.55 | 0.49 | 0.52 | 0.76 | 0.87 | 0.97 |
 | gain error at gain 32, model, % | | 0.49 | 0.42 | 0.52 | 0.67 | 0.86 | |
 | gain error at gain 8, % | | 0.30 | 0.27 | 0.28 | 0.38 | 0.37 | 0.63 |
-| gain error from ADC samples, aggressor on, % | 2 | 0.29 | 0.39 | 0.32 | 0.36 | 0.53 | |
+| gain error from ADC samples, aggressor on, % | 2 | 0.33 | 0.40 | 0.34 | 0.44 | 0.59 | |
 | gain error at select codes 00 and 10 / 01 and 11, % | 2 (own) | 0.31 / 0.56 | 0.27 / 0.50 | 0.28 / 0.53 | 0.38 / 0.79 | 0.37 / 0.91 | |
 | gain nonlinearity, OUT - VREF of -0.5 to +0.5 V, % of 1 V | | 0.012 | 0.012 | 0.010 | 0.026 | 0.035 | |
 | highest / lowest OUT - VREF within 1 % of the gain, V | 0.5 / -0.5 (own) | 0.75 / -0.75 | 0.68 / -0.69 | 0.65 / -0.64 | 0.74 / -0.79 | 0.68 / -0.70 | |
 | input noise 10 Hz to 10 kHz, uVrms | 10 | 4.87 | 4.47 | 5.43 | 5.22 | 5.18 | |
 | input noise 10 Hz to 10 kHz, model, uVrms | | 4.84 | 4.42 | 5.39 | 5.20 | 5.15 | |
 | input noise 10 Hz to 10 kHz, chopped, model estimate, uVrms | | 1.20 | 1.07 | 1.40 | 1.34 | 1.34 | |
-| phase margin in1 / in2, gain 32, deg | 55 | 111 / 114 | 111 / 113 | 112 / 115 | 107 / 111 | 109 / 112 | |
+| phase margin in1 / in2, gain 32, deg | 55 | 111 / 114 | 111 / 113 | 112 / 115 | 106 / 111 | 109 / 113 | |
 | phase margin in1 / in2, gain 8, deg | 55 | 89 / 90 | 94 / 95 | 92 / 93 | 84 / 86 | 86 / 88 | |
-| phase margin of diffamp in the front end, deg | 55 | 66.2 | 82.6 | 70.7 | 60.0 | 63.2 | |
-| phase margin of the VREF buffer, deg | 55 | 76.1 | 106.4 | 86.1 | 63.3 | 71.1 | |
-| common-mode loop of in1 and in2, gain 32 / 8, deg | 55 (own) | 69 / 69 | 79 / 79 | 74 / 74 | 61 / 60 | 65 / 65 | |
+| phase margin of diffamp in the front end, deg | 55 | 69.6 | 76.6 | 72.5 | 61.8 | 67.3 | |
+| phase margin of the VREF buffer, deg | 55 | 79.1 | 89.3 | 84.7 | 67.6 | 77.3 | |
+| common-mode loop of in1 and in2, gain 32 / 8, deg | 55 (own) | 69 / 69 | 79 / 78 | 74 / 73 | 60 / 60 | 65 / 65 | |
 | differential loop of in1 and in2, gain 32 / 8, deg | 55 (own) | 104 / 125 | 115 / 122 | 107 / 127 | 100 / 117 | 103 / 123 | |
-| settling to 0.1 % of 0.5 V, us | 15 | 7.2 | 8.2 | 9.2 | 6.7 | 7.7 | |
-| slew rate in1 and in2, rise / fall, V/us (c750612) | | 3.6 / 3.0 | 3.1 / 2.6 | 3.1 / 2.7 | 3.9 / 3.4 | 3.5 / 3.1 | |
-| slew rate of diffamp, rise / fall, V/us (c750612) | | 15.4 / 17.5 | 13.0 / 15.1 | 13.4 / 15.2 | 18.1 / 19.9 | 16.5 / 17.8 | |
-| slew rate of the VREF buffer, rise / fall, V/us (c750612) | | 11.6 / 5.6 | 11.5 / 4.5 | 10.5 / 5.0 | 10.9 / 6.3 | 10.9 / 5.9 | |
-| supply current, uA | 400 (tt) | 272 | | | | | |
-| recovery after power-up and select changes, us | 15 (own) | 5.4 | 6.0 | 6.8 | 5.1 | 5.8 | |
+| settling to 0.1 % of 0.5 V, us | 15 | 7.4 | 8.5 | 9.5 | 6.8 | 7.9 | |
+| slew rate in1 and in2, rise / fall, V/us (e940f39) | | 3.6 / 3.0 | 3.1 / 2.6 | 3.1 / 2.7 | 3.9 / 3.4 | 3.5 / 3.1 | |
+| slew rate of diffamp, rise / fall, V/us (e940f39) | | 1.3 / 15.4 | 1.1 / 13.7 | 1.2 / 13.2 | 1.5 / 17.1 | 1.3 / 15.2 | |
+| slew rate of the VREF buffer, rise / fall, V/us (e940f39) | | 0.9 / 4.4 | 0.8 / - | 0.9 / 3.9 | 1.0 / 5.1 | 1.0 / 4.6 | |
+| supply current, uA | 400 (tt) | 272 | |  | |  | |
+| recovery after power-up and select changes, us | 15 (own) | 5.6 | 6.2 | 7.0 | 5.2 | 6.0 | |
 | least Vds - Vdsat, switches and dummies excepted, mV | 50 (own) | 80 | 69 | 80 | 85 | 67 | |
 | chopper gate on resistance, worst gate, Ohm | 1000 (own) | 61 | 273 | 157 | 40 | 56 | |
-| input offset, mean and 3 sigma, mV (stretch) | 10 | | | | | | -0.11 and 4.52 (20 samples, tt) |
-| input offset, systematic and 3 sigma, model, mV | | -0.001 and 3.69 | | | | | |
-| VDD current in power-down, reference off, nA | 100 (own, tt), 2000 (own) | 2.6 | 0.30 | 11.1 | 694 | 1564 | |
-| wake-up to 0.1 % of 0.5 V, us | 20 (own) | 8.7 | 9.9 | 11.0 | 8.0 | 9.2 | |
-| recovery after PD pulses across CHOP and select changes, us | 20 (own) | 8.5 | 9.7 | 10.7 | 7.8 | 9.0 | |
-| chopped residual offset, input-referred, uV | ±1 (own) | 0.0039 | -0.0017 | -0.0038 | 0.0009 | -0.0009 | mean -0.0129, mean ± 3 sigma within -0.168 and +0.142 (ss_cold) |
-| residual floor, CHOP held, uV | 0.1 (own) | 0.0046 | 0.0031 | 0.0051 | 0.0005 | 0.0021 | |
-| chopped gain error, % | 2 (own) | 0.28 | 0.34 | 0.31 | 0.37 | 0.59 | |
-| t_chop, 0.01 % of a 1 V step, us | 20 (own) | 9.7 | 10.9 | 12.4 | 9.0 | 10.3 | |
-| chopped supply gain at 1 MHz, unlocked pairs, dB | -30 (own) | -42.7 | -47.7 | -41.6 | -42.5 | -43.0 | |
+| input offset, mean and 3 sigma, mV (stretch) | 10 | |  | |  | | -0.11 and 4.52 (20 samples, tt) |
+| input offset, systematic and 3 sigma, model, mV | | -0.001 and 3.69 | |  | |  | |
+| VDD current in power-down, reference off, nA | 100 (own, tt), 2000 (own) | 2.6 | 0.30 | 11.2 | 694 | 1564 | |
+| wake-up to 0.1 % of 0.5 V, us | 20 (own) | 9.0 | 10.2 | 11.2 | 8.2 | 9.5 | |
+| recovery after PD pulses across CHOP and select changes, us | 20 (own) | 8.6 | 9.8 | 10.8 | 7.9 | 9.1 | |
+| chopped residual offset, input-referred, uV | ±1 (own) | -0.0011 | -0.0035 | -0.0056 | 0.0004 | -0.0019 | mean -0.0049, mean ± 3 sigma within -0.161 and +0.127 (ss_cold) |
+| residual floor, CHOP held, uV | 0.1 (own) | 0.0018 | 0.0035 | 0.0060 | 0.0005 | 0.0025 | |
+| chopped gain error, % | 2 (own) | 0.38 | 0.39 | 0.39 | 0.54 | 0.73 | |
+| t_chop, 0.01 % of a 1 V step, us | 20 (own) | 9.8 | 11.2 | 12.6 | 9.1 | 10.5 | |
+| chopped supply gain at 1 MHz, unlocked pairs, dB | -30 (own) | -45.7 | -52.8 | -46.7 | -43.6 | -45.7 | |
 
 Each slew rate is read where its edge is slew-limited by the bench's own test: the rates over the
-two halves of the part of the step read differ by at most 22.8 % (ss_cold), against the 25 % that
-the measurement accepts. In the run at 8b43734, with diffamp alone drawn, the VREF buffer's falling
-edge failed that test at ss_cold and ss_hot (28 and 26 %). The nonlinearity and the swing come from the swing bench, which runs at the corners only, so they
-have no mismatch figure.
+two halves of the part of the step read differ by at most 16.3 % (ss_hot), against the 25 % that
+the measurement accepts. The VREF buffer's falling edge fails that test at ss_cold (29 %), so the
+table gives no rate there. diffamp and the VREF buffer rise at about a tenth of their earlier
+rate, because they now charge the filter's capacitance through RF. The nonlinearity and the swing
+come from the swing bench, which runs at the corners only, so they have no mismatch figure.
 
 The ADC's sampling switch adds about 0.26 % to the gain seen in its held samples, because its hold
 step depends on the signal (-0.83 mV at OUT - VREF of -0.23 V, +0.36 mV at +0.23 V, tt, in runs of
 the main deck with no ripple on commit c2a888d), so the gain error from ADC samples reads below
 that of the gain bench. The same hold
 step carries a 1 MHz part of its own. Both are properties of the ADC load, not of the IP. At
-ss_cold the chopped supply gain reads 4.0 dB below the psr bench's -43.7 dB, and the unchopped
-samples of the same run read the same -47.7 dB, so the difference lies in the sampling and not in
-the chopper.
+ss_cold the chopped supply gain reads 4.9 dB below the psr bench's -48.0 dB, and the unchopped
+samples of the same run read the same -52.8 dB, so the difference lies in the sampling and not in
+the chopper. The main bench's samples, on another ADC clock, read -43.7 dB there.
 
 In power-down every current source has zero gate drive, and what the IP draws is subthreshold
 leakage, which rises by close to three decades from tt to fs_1v98_hot. With the SoC's reference
 on, the IP's own current is within 0.3 % of the figure with it off at every corner (2.598 nA at
 tt), because the reference's 10 uA flows to VSS and is not drawn from VDD_IP. The chopped residual
 offset at every corner is of the size of the floor of the run with CHOP held, which is the bench's
-own settling from the operating point: at most 0.004 uV against a floor of at most 0.005 uV. Its
-spread over
-mismatch is largest at ss_cold (3 sigma of 0.155 uV), against at most 0.012 uV at the other four
-corners. Over the 50 mismatch samples the offset that the chop removes, (D0 + D1)/2, spreads from
+own settling from the operating point: at most 0.006 uV against a floor of at most 0.006 uV. Its
+spread over mismatch is largest at ss_cold (3 sigma of 0.144 uV), against at most 0.005 uV at the
+other four corners. Over the 50 mismatch samples the offset that the chop removes, (D0 + D1)/2, spreads from
 -3.2 to +3.7 mV. The chopped supply gain agrees with that of the unchopped samples of the same run
 within 0.01 dB, since the chopper does not reverse the ripple. The chopped noise is an estimate of
 the model from the .noise density of each source, weighted by the transfer of (D0 - D1)/2 with D0
 and D1 20 us apart, because ngspice's devices make no noise in a transient.
 
-Both stretch rows are met. Above 10 MHz the supply gain rises and reaches -8.0 dB at ss_cold at
-100 MHz. The model's offset spread comes from 20 copies of each op-amp in one deck, and is 0.82
-times the 3 sigma of the 20 whole-circuit samples of the offset bench. `signoff/pending` lists
-only the output filter and the global-chop sequencer of the third release, which are not built.
-The crossings of the supply, temperature and process ranges are recorded in doc/crossings.rst
-from `make crossings` at commit e41889e on the four extracted cells, and every row is met at each
-of them.
+Both stretch rows are met. From 1 to 100 MHz the supply gain at the pins stays at or below
+-35.0 dB at every corner and output level (section Output filter), where the front end without
+the filter reached -8.0 dB at 100 MHz at ss_cold. The model's offset spread comes from 20 copies
+of each op-amp in one deck, and is 0.82 times the 3 sigma of the 20 whole-circuit samples of the
+offset bench. `signoff/pending` lists the global-chop sequencer of the third release, which is
+not built, and the output filter's drawn area, 19,854 um2 against the plan's budget of
+12,000 um2. The crossings of the supply, temperature and process ranges are recorded in
+doc/crossings.rst (section Crossings below).
 
 ## Model
 
@@ -281,7 +347,9 @@ opamp_p, opamp_vref, gainnet and the chopper) are simulated from their schematic
 extracted cell is flat and its parts can't be run apart. Each op-amp is simulated open
 loop under its next stage's load, and is kept as a linear three-port: its output and the current
 of each input, per volt on either input and per volt of supply, over 10 Hz to 100 MHz, with its
-output impedance from a current run. The same deck gives the VREF divider's transfer from VDD,
+output impedance from a current run. The same deck gives the output filter's differential
+transfer from OUT_I - VREF_I to OUT - VREF into the ADC's 2 pF, its input admittance at one input
+with the other held, the VREF divider's transfer from VDD,
 the string ratio at both gains, the gate resistance, the resistance of a diffamp segment, each
 op-amp's systematic offset, its input noise from .noise, and the spread of its offset over 20
 copies that draw their own mismatch.
@@ -292,27 +360,32 @@ From these the model gives:
   load) times diffamp's gain, solved from its nodal equations;
 - the input offset, in1 less in2 plus diffamp's op-amp times 3/G, with the spreads added in power;
 - the input noise density, from the two input op-amps, the gates, the string and diffamp;
-- the supply gain, (OUT - VREF)/VDD, as the complex sum of six paths: the VREF divider through
-  the buffer, the buffer's own supply path, the bridge's common mode (half the ripple) through
-  in1 and in2, their own supply path, their difference (zero in the model, since in1 and in2 are
-  alike; the mismatch samples of the psr bench measure it) and diffamp's own supply path. The
-  last four pass diffamp's nodal equations with the op-amp's input currents and output impedance.
+- the supply gain, (OUT - VREF)/VDD, as the complex sum of six paths to OUT_I - VREF_I times the
+  filter's transfer: the VREF divider through the buffer, the buffer's own supply path, the
+  bridge's common mode (half the ripple) through in1 and in2, their own supply path, their
+  difference (zero in the model, since in1 and in2 are alike; the mismatch samples of the psr
+  bench measure it) and diffamp's own supply path. The last four pass diffamp's nodal equations
+  with the op-amp's input currents and output impedance, and the filter's input admittance loads
+  diffamp's output and the buffer's.
 
-The bench also runs the whole front end's supply gain on the four extracted cells and prints the
+The bench also runs the whole front end's supply gain on the five extracted cells and prints the
 model's figure, the transistors' figure and their difference, held to 3 dB by the row
 `model_agreement`. It leaves model_params.json and model_records.json (the supply gain over
 frequency and the noise density, the records that are too long for CI) in its run folder.
 
-In the sign-off run at commit 64c2671 the model reads 1.3 to 1.9 dB below the transistors at
-1 MHz, and within 5.3 dB of them from 100 kHz to 30 MHz at every corner. Its own figures are
-optimistic there because its op-amps are characterised from their schematics, without the
-extracted parasitics of the cells that hold them. At 1 kHz, where the supply gain is near -65 dB,
-it reads 1.5 to 5.6 dB high, and at 100 MHz up to 25 dB low (ss_cold), so it is not relied on
-above 30 MHz. Its gain error is within 0.09 percentage points and its noise within 1.3 % of the
-transistors at every corner.
+In the sign-off run at commit e940f39 the model reads 0.15 to 0.64 dB below the transistors at
+1 MHz, and within 3.9 dB of them from 100 kHz to 30 MHz at every corner. With the ADC's 2 pF
+in place of the filter's input admittance as the load of diffamp and the buffer, the model read
+1.95 to 2.47 dB below (sign-off run on commit 0bf5eff with the filter as working-tree changes,
+not kept). Its own figures are optimistic because its op-amps are characterised from their
+schematics, without the extracted parasitics of the cells that hold them. At 1 kHz, where the
+supply gain is near -66 dB, it reads 1.5 to 5.6 dB high, and at 100 MHz 2.0 to 2.9 dB low. Its
+gain error is within 0.09 percentage points and its noise within 1.3 % of the transistors at
+every corner.
 
 `python -m tickbridge.budget --gain 32 --corner ss` prints each contributor to the gain error,
-offset, noise and 1 MHz supply gain, their sum and the limit, at every corner of the process
+offset, noise and 1 MHz supply gain, their sum and the limit, with the output filter as a line of
+the supply gain between the sum at OUT_I - VREF_I and the figure at the pins, at every corner of the process
 (a corner name gives that corner alone). It reads the parameters of the last `signoff run`, or
 of its own earlier run in build/model, and otherwise runs the model bench by `signoff sim` and
 says so. An unknown corner, a gain other than 8 or 32, or a damaged parameter file ends it with
@@ -323,7 +396,7 @@ an error and exit status 2.
 ```
 make bench CORNER=tt      # one table of measures, a column per corner (all four without CORNER)
 make test                 # the tests of the measurement code
-make layout               # the four cells, the macro and its LEF, into build/layout/
+make layout               # the five cells, the macro and its LEF, into build/layout/
 make plots                # doc/CELL_layout.png of each cell and of the macro (tickbridge)
 make extract              # signoff's extraction of each cell and the macro, then each op-amp loop bench on it
 make crossings            # each block's shortest bench at the crossings, into doc/crossings.rst
@@ -350,15 +423,15 @@ limits, judges each figure, and for a drawn cell and the macro runs DRC, LVS, ex
 LEF check. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every
 failure is on the pending list. `.ci/run` installs the packages, runs `make test` and `make
 layout`, then `signoff run` on every configuration in signoff/, the drawn cells first (diffamp,
-inamp, vref, bias), then the macro and the front end, which simulate their extractions, and
-prints `signoff/pending`.
+inamp, vref, bias, outfilt), then the macro and the front end, which simulate their extractions,
+and prints `signoff/pending`.
 
 signoff 1.6c renames a probe v(xdut.x1.n) to v(xdut.x1_n) wherever it takes xdut for an instance
 of a flat cell, and it takes any instance line that carries a node named like a flat cell for
 one. The front end's decks instantiate tickbridge as xdut with its pin VREF, which is also the
 name of the cell vref, so signoff renames every probe below xdut into a drawn cell, to a net that
 does not exist. No deck of the front end probes below xdut for that reason, and the chopper path
-is read by benches/chopper_path.sp, which writes out the top level's four instances (failure
+is read by benches/chopper_path.sp, which writes out the top level's five instances (failure
 note "Chopper path probes under xdut"). The fault is signoff's and is not mended here.
 
 The raw files of ngspice are read by the project's own reader, tickbridge/rawfile.py, and not by
@@ -377,11 +450,11 @@ tickbridge/rawfile.py raises RawFileError on every one of these, and the tests h
 
 | folder | contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block (bias, chopper, opamp_n, opamp_p, opamp_vref, gainnet, vref, diffamp), the input stage inamp (chopper, in1, in2 and gainnet) and the top level tickbridge |
-| layout/ | a klayout.db script a cell (diffamp.py, inamp.py, vref.py, bias.py), macro.py, which places them and has Magic write the LEF, draw.py, the drawing steps they share, among them the units made by the kit's Magic generators, and plot.py, which draws doc/CELL_layout.png |
-| benches/ | ngspice decks psr, chopper_path, gain, swing, noise, loop, step, slew, idd, main, offset, modes, powerdown, chop_offset and chop, the bench fixture they share, and the benches of the cells alone: inamp_loop, vref_loop, diffamp_loop and bias |
+| spice/ | one hand-written subcircuit a block (bias, chopper, opamp_n, opamp_p, opamp_vref, gainnet, vref, diffamp, outfilt), the input stage inamp (chopper, in1, in2 and gainnet) and the top level tickbridge |
+| layout/ | a klayout.db script a cell (diffamp.py, inamp.py, vref.py, bias.py, outfilt.py), macro.py, which places them and has Magic write the LEF, draw.py, the drawing steps they share, among them the units made by the kit's Magic generators, and plot.py, which draws doc/CELL_layout.png |
+| benches/ | ngspice decks psr, chopper_path, gain, swing, noise, loop, step, slew, idd, main, offset, modes, powerdown, chop_offset and chop, the bench fixture they share, and the benches of the cells alone: inamp_loop, vref_loop, diffamp_loop, bias and outfilt_corner |
 | tickbridge/ | measurement code (raw-file reader, loop gain, settling, slew, sine fit, the post scripts of the benches, the bench table and the operating-point check), the model, its bench characterise.py, the budget command and the datasheet generator |
-| tests/ | pytest cases of the measurement code, the operating-point check, the model, the budget, the datasheet and the crossings record, with their decks and netlists in tests/cases/ and the planted faults (three in circuits, each drawn in its cell's layout too, and two in layouts) in tests/faults/ |
+| tests/ | pytest cases of the measurement code, the operating-point check, the model, the budget, the datasheet and the crossings record, with their decks and netlists in tests/cases/ and the planted faults (four that patch a layout and its schematic alike, among them the output filter's stacked site, and two in layouts alone, which LVS catches) in tests/faults/ |
 | signoff/ | the locked limits, the configurations of the front end, of each drawn cell and of the macro, and the pending list |
 | crossings/ | the configuration of the crossings and table.py, which writes doc/crossings.rst |
 | doc/ | the datasheet and its plots (generated), the design review table, the crossings record, a note on each design failure met, and the layout plots |
