@@ -33,6 +33,11 @@ BLOCKS = (
     ("diffamp", "psr",
      ("supply_gain_1m_db", "psrr_1k_db", "cmrr_1k_db", "gain_vss_1m_db"),
      ("supply_gain_1m", "psrr_1k", "supply_gain_1m_stretch")),
+    ("outfilt", "psr",
+     ("supply_gain_hf_pins_db", "supply_gain_hf_pins_high_db", "supply_gain_hf_pins_low_db",
+      "supply_gain_hf_adc_db", "supply_gain_hf_adc_high_db", "supply_gain_hf_adc_low_db"),
+     ("supply_gain_hf_pins", "supply_gain_hf_pins_high", "supply_gain_hf_pins_low",
+      "supply_gain_hf_adc", "supply_gain_hf_adc_high", "supply_gain_hf_adc_low")),
     ("every block", "opcheck", ("opcheck_worst_vds_margin_mv",), ("headroom",)),
 )
 
@@ -221,6 +226,8 @@ def write(run, out):
         "- gainnet (in inamp): ``loop`` for the resistance of one closed gate and ``gain`` for gain 8.",
         "- vref: ``psr`` for its ripple at 1 MHz and the supply gain it bounds.",
         "- diffamp: ``psr`` for the supply rows and common-mode rejection.",
+        "- outfilt: ``psr`` for the highest supply gain from 1 to 100 MHz at the pins and at the ADC's",
+        "  capacitors, with the bridge balanced and OUT - VREF at +0.5 and -0.5 V.",
         "- every block: ``opcheck`` for headroom, with the transistor of least margin named.",
         "",
         "Results",

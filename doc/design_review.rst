@@ -331,7 +331,9 @@ which simulates the front end on the five extracted cells, unless a row names an
        well as at the pins, at +0.5 and -0.5 V as well as balanced.
      - supply_gain_hf_adc, _high and _low at every corner: -33.9 dB worst (ss_cold, +0.5 V),
        and over the 40 mismatch samples -32.0 dB (ss_cold sample 2), against -30 dB. Each
-       pin's own ripple from 10 to 100 MHz is -33.0 dB at most (OUT, ff_hot, +0.5 V).
+       pin's own ripple from 10 to 100 MHz is -33.0 dB at most (OUT, ff_hot, +0.5 V). Not met
+       at the crossing ss_cold_rc_low: -28.0 dB at +0.5 V (``make crossings`` at commit
+       1635149), on signoff/pending.
    * - T6
      - The supply path above 1 MHz depends on the output level, and is largest at OUT - VREF
        of +0.5 V, so a corner near 2 MHz would leave about -28 dB at 10 MHz there.

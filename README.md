@@ -135,18 +135,19 @@ since the last sample. CG sets a common-mode corner of 1/(2 pi RF (CG + 2 pF)), 
 because each pin keeps the common part of the two op-amps' ripple, and the ADC's two sampling
 switches turn it into a difference where they conduct unequally at the ends of the swing.
 
-The supply path above 1 MHz depends on the output level, so the psr bench reads it with the
-bridge balanced and with OUT - VREF set to +0.5 and -0.5 V by a clean source in series with INP.
-An unbalanced bridge would move its true signal with VDD, which is the sensor's ratiometric output
+The supply path above 1 MHz depends on the output level, so the psr bench reads it with the bridge
+balanced and with OUT - VREF set to +0.5 and -0.5 V by a clean source in series with INP. An
+unbalanced bridge would move its true signal with VDD, which is the sensor's ratiometric output
 and not the IP's supply path. At each level the bench reads OUT - VREF at the pins and the
 difference of the ADC's two sampling capacitors with both switches closed, and prints the highest
 supply gain from 1 to 100 MHz for each, and the highest ripple of OUT and of VREF alone from 10 to
 100 MHz. The rows of the project's own hold each of the six figures to -30 dB at every corner and
 over the mismatch samples of supply_gain_1m_mismatch. In the sign-off run at commit e940f39 the
 worst is -35.0 dB at the pins (ff_hot, +0.5 V) and -33.9 dB at the capacitors (ss_cold, +0.5 V),
-and over mismatch -33.4 and -32.0 dB. At 1 MHz the filter passes OUT_I - VREF_I to the pins 2.6 to
-5.1 dB down, and the specification's row moves from -41.7 dB (commit 64c2671) to -43.6 dB worst
-(ff_hot).
+and over mismatch -33.4 and -32.0 dB. At the crossing ss_cold_rc_low the capacitors read -28.0 dB
+at +0.5 V, a row on signoff/pending (section Results). At 1 MHz the filter passes OUT_I - VREF_I
+to the pins 2.6 to 5.1 dB down, and the specification's row moves from -41.7 dB (commit 64c2671)
+to -43.6 dB worst (ff_hot).
 
 A corner of 0.9 MHz is a compromise between the attenuation at 10 MHz and the spread of the corner
 with the resistor and capacitor corners, which outfilt's own row holds within 0.6 to 1.5 MHz
@@ -332,10 +333,14 @@ Both stretch rows are met. From 1 to 100 MHz the supply gain at the pins stays a
 -35.0 dB at every corner and output level (section Output filter), where the front end without
 the filter reached -8.0 dB at 100 MHz at ss_cold. The model's offset spread comes from 20 copies
 of each op-amp in one deck, and is 0.82 times the 3 sigma of the 20 whole-circuit samples of the
-offset bench. `signoff/pending` lists the global-chop sequencer of the third release, which is
-not built, and the output filter's drawn area, 19,854 um2 against the plan's budget of
-12,000 um2. The crossings of the supply, temperature and process ranges are recorded in
-doc/crossings.rst (section Crossings below).
+offset bench. The crossings of the supply, temperature and process ranges are recorded in
+doc/crossings.rst from `make crossings` at commit 1635149 on the five extracted cells. Every row
+is met at each of them but one: at ss_cold_rc_low (ss, 1.62 V, -40 C, resistors and capacitors
+low) the supply gain at the ADC's capacitors with OUT - VREF at +0.5 V reads -28.0 dB at 7 MHz
+against -30 dB (failure note "Supply gain at the ADC's capacitors at the crossing
+ss_cold_rc_low"). `signoff/pending` lists that row, the output filter's drawn area (19,854 um2
+against the plan's budget of 12,000 um2) and the global-chop sequencer of the third release,
+which is not built.
 
 ## Model
 
