@@ -301,7 +301,8 @@ chopper and the power-down switches, unless a row names another run.
        the 55 runs of chop_offset (its mismatch samples at five corners). With every cell drawn
        and the macro signed off as well, ``.ci/run`` on a clean clone of commit 9169342, with an
        empty HOME and nothing else running, took 13 min 37 s wall and 87 CPU minutes for all six
-       configurations.
+       configurations. With the output filter as a seventh, on a clean clone of commit 875868b
+       under the same conditions, it took 14 min 3 s wall.
 
 Review of the third release
 ---------------------------
