@@ -1,7 +1,7 @@
 import klayout.db as db
 
-from draw import (MET1, MET2, MET3, MET4, Drawing, mos, mos_pins, placed, resistor_pins, units,
-                  write)
+from draw import (MET1, MET2, MET3, MET4, Drawing, dummies_to_ring, mos, mos_pins, placed, segment_row,
+                  units, write)
 
 UNITS = {
     # mirror units as single fingers of w = 10, the width of the tail units that VBN_IN drives.
@@ -94,14 +94,8 @@ def capacitor(drawing, cell, right, y, top_net, bottom_net, offset):
 
 
 def filter_row(drawing, cell, x, y):
-    ring, top, bottom = placed(drawing, cell, x, y, resistor_pins)
-    if len(top) != 8 or len(bottom) != 8 or len(ring) != 2:
-        raise SystemExit(f"{cell.name}: {len(top)} segments and {len(ring)} ring bars, not as expected")
-
-    for end in (top[0], bottom[0]):
-        drawing.box(MET1, ring[0].left, end.bottom, end.right, end.top)
-    for end in (top[-1], bottom[-1]):
-        drawing.box(MET1, end.left, end.bottom, ring[-1].right, end.top)
+    ring, top, bottom = segment_row(drawing, cell, x, y, 8)
+    dummies_to_ring(drawing, ring, top, bottom)
 
     for heads, joints in ((top, FILTER_TOP_JOINTS), (bottom, FILTER_BOTTOM_JOINTS)):
         for left, right in joints:

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from draw import (MET1, MET2, OPAMP_P_NETS, Drawing, opamp_p_column, placed, resistor_pins, units,
+from draw import (MET1, MET2, OPAMP_P_NETS, Drawing, dummies_to_ring, opamp_p_column, segment_row, units,
                   write)
 
 UNITS = {
@@ -28,15 +28,9 @@ PORTS_ON_TRUNKS = ["VSS", "VDD", "IB", "OUT"]
 
 
 def resistor_row(drawing, cell, x, y):
-    ring, top, bottom = placed(drawing, cell, x, y, resistor_pins)
-    if len(top) != len(ROW) or len(bottom) != len(ROW) or len(ring) != 2:
-        raise SystemExit(f"{cell.name}: {len(top)} segments and {len(ring)} ring bars, not as expected")
+    ring, top, bottom = segment_row(drawing, cell, x, y, len(ROW))
 
-    # dummies: both ends to the guard ring
-    for end in (top[0], bottom[0]):
-        drawing.box(MET1, ring[0].left, end.bottom, end.right, end.top)
-    for end in (top[-1], bottom[-1]):
-        drawing.box(MET1, end.left, end.bottom, ring[-1].right, end.top)
+    dummies_to_ring(drawing, ring, top, bottom)
 
     # joints across the top, one met2 track each
     ring_top = cell.dbbox().top + y

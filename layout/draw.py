@@ -385,3 +385,20 @@ def stacked_site(layout, lower, upper, name):
     site.square(VIA3, pad_x, 0, 0.1)
     site.square(MET3, pad_x, 0, 0.5)
     return cell, pad_x, snap((capm.width() / 2 + strip.left) / 2)
+
+
+def segment_row(drawing, cell, x, y, count):
+    """a resistor unit of count segments, dummies included, placed at x, y: its two ring bars and
+    the top and bottom pads of each segment"""
+    ring, top, bottom = placed(drawing, cell, x, y, resistor_pins)
+    if len(top) != count or len(bottom) != count or len(ring) != 2:
+        raise SystemExit(f"{cell.name}: {len(top)} segments and {len(ring)} ring bars, not as expected")
+    return ring, top, bottom
+
+
+def dummies_to_ring(drawing, ring, top, bottom):
+    """both pads of the first and the last segment shorted to the ring bar beside it"""
+    for end in (top[0], bottom[0]):
+        drawing.box(MET1, ring[0].left, end.bottom, end.right, end.top)
+    for end in (top[-1], bottom[-1]):
+        drawing.box(MET1, end.left, end.bottom, ring[-1].right, end.top)

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from draw import MET1, MET2, MET3, Drawing, placed, resistor_pins, snap, stacked_site, units, write
+from draw import MET1, MET2, MET3, Drawing, dummies_to_ring, segment_row, snap, stacked_site, units, write
 
 UNITS = {
     "rf": "sky130_fd_pr__res_high_po_1p41 w 1.41 l 5.44 nx 6 m 1 viagl 100 viagr 100",
@@ -32,15 +32,9 @@ def pad(drawing, name, x):
 
 
 def rf_row(drawing, cell, x, y):
-    ring, top, bottom = placed(drawing, cell, x, y, resistor_pins)
-    if len(top) != len(ROW) or len(bottom) != len(ROW) or len(ring) != 2:
-        raise SystemExit(f"{cell.name}: {len(top)} segments and {len(ring)} ring bars, not as expected")
+    ring, top, bottom = segment_row(drawing, cell, x, y, len(ROW))
 
-    # dummies to the guard ring
-    for end in (top[0], bottom[0]):
-        drawing.box(MET1, ring[0].left, end.bottom, end.right, end.top)
-    for end in (top[-1], bottom[-1]):
-        drawing.box(MET1, end.left, end.bottom, ring[-1].right, end.top)
+    dummies_to_ring(drawing, ring, top, bottom)
 
     # rr joined across the inner pair, ro over the top
     drawing.box(MET1, top[2].left, top[2].bottom, top[3].right, top[3].top)

@@ -1,5 +1,5 @@
-from draw import (MET1, MET2, MET3, MET4, Drawing, opamp_p_column, place, placed, resistor_pins, snap,
-                  units, write)
+from draw import (MET1, MET2, MET3, MET4, Drawing, opamp_p_column, place, segment_row, snap, units,
+                  write)
 
 UNITS = {
     # opamp_vref: opamp_p's units with the pair 1.5 times as wide and a larger miller capacitor
@@ -32,9 +32,7 @@ def bridge(drawing, first, second):
 
 
 def divider(drawing, cell, x, y):
-    ring, top, bottom = placed(drawing, cell, x, y, resistor_pins)
-    if len(top) != len(ROW) or len(bottom) != len(ROW) or len(ring) != 2:
-        raise SystemExit(f"{cell.name}: {len(top)} segments and {len(ring)} ring bars, not as expected")
+    ring, top, bottom = segment_row(drawing, cell, x, y, len(ROW))
 
     # dummies to the guard ring, XR8 to VSS through the right dummy's pad
     for end in (top[0], bottom[0]):
