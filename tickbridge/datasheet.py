@@ -47,9 +47,8 @@ LAYOUTS = (
     ("outfilt", "outfilt: the four RF segments in one row with dummies, CD and CG in stacked MIM sites beside "
                 "them."),
 )
-# the psr bench's three output levels: file, label, line style
-LEVELS = (("psr_supply.raw", "balanced", "-"), ("psr_supply_high.raw", "+0.5 V", "--"),
-          ("psr_supply_low.raw", "-0.5 V", ":"))
+# label and line style of each of the psr bench's output levels, by figure suffix
+LEVEL_STYLES = {"": ("balanced", "-"), "_high": ("+0.5 V", "--"), "_low": ("-0.5 V", ":")}
 
 RECORD_ARRAYS = (("frequency_hz", "supply_gain_db", "supply_phase_deg"), ("noise_frequency_hz", "noise_density_nv"))
 RECORD_NUMBERS = ("supply_gain_1m_db", "transistor_supply_gain_1m_db", "delta_db")
@@ -596,7 +595,8 @@ def levels_plot(run, corners, limit, source):
     figure, axes = new_figure(2, height=5.5)
     for index, corner in enumerate(corners):
         folder = run_folder(run, "psr", corner)
-        for name, level, style in LEVELS:
+        for suffix, name in post.LEVELS:
+            level, style = LEVEL_STYLES[suffix]
             plot = read_plot(folder, name, ("v(out)", "v(vref)", "v(adco)", "v(adcr)", "v(vdd)"))
             band = plot.scale >= 1e5 * (1 - 1e-9)
             for axis, (plus, minus) in zip(axes, (("v(out)", "v(vref)"), ("v(adco)", "v(adcr)"))):
@@ -836,6 +836,13 @@ def document(config_path, corners, lines, report, commit, changes, figures, run)
     return "\n".join(parts)
 
 
+def row_max(rows, name, config_path):
+    found = next((row.high for row in rows if row.name == name), None)
+    if found is None:
+        raise DatasheetError(f"{config_path} has no row {name} with a max")
+    return found
+
+
 def build(config_path, run, out):
     config_path = Path(config_path)
     run = Path(run)
@@ -848,12 +855,7 @@ def build(config_path, run, out):
     lines = [judge(group, values, items, pending, config_path.stem, run) for group in group_rows(rows)]
 
     names = [corner["name"] for corner in corners]
-    limit = next((row.high for row in rows if row.name == "supply_gain_1m"), None)
-    if limit is None:
-        raise DatasheetError(f"{config_path} has no row supply_gain_1m with a max")
-    hf_limit = next((row.high for row in rows if row.name == "supply_gain_hf_pins"), None)
-    if hf_limit is None:
-        raise DatasheetError(f"{config_path} has no row supply_gain_hf_pins with a max")
+    limit, hf_limit = (row_max(rows, name, config_path) for name in ("supply_gain_1m", "supply_gain_hf_pins"))
     records = {corner: read_model_record(run_folder(run, "model", corner) / "model_records.json", corner)
                for corner in names}
     check_records(records, values)

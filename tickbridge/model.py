@@ -452,8 +452,8 @@ def load(path):
         raise ModelError(f"{path}: no {error.args[0]} in the parameters") from None
     except (TypeError, ValueError) as error:
         raise ModelError(f"{path}: {error}") from None
-    values = [params.frequency_hz, params.divider, params.filter, params.filter_admittance, *params.gain_network.values(), params.diffamp_segment_ohm,
-              params.chopper_ohm]
+    values = [params.frequency_hz, params.divider, params.filter, params.filter_admittance,
+              *params.gain_network.values(), params.diffamp_segment_ohm, params.chopper_ohm]
     for opamp in opamps.values():
         values += [opamp[port_name][run] for port_name in PORTS for run in RUNS]
         values += [opamp["output_impedance"], opamp["load_ohm"], opamp["load_farad"]]

@@ -30,6 +30,11 @@ def at(plot, values, frequency):
     return measure.gain_at(plot.scale, values, frequency)
 
 
+# the psr bench's supply runs: figure suffix and raw file, bridge balanced and OUT - VREF at +0.5
+# and -0.5 V
+LEVELS = (("", "psr_supply.raw"), ("_high", "psr_supply_high.raw"), ("_low", "psr_supply_low.raw"))
+
+
 def highest(plot, values, low, high):
     """Highest magnitude in dB over the band, which must lie within the sweep."""
     frequency = plot.scale
@@ -48,7 +53,8 @@ def psr():
     show("supply_gain_max_db", float(np.max(20 * np.log10(np.abs(out / ripple)))))
 
     # 1 to 100 MHz at the pins and at the adc's capacitors in track, at three output levels
-    for level, plot in (("", supply), ("_high", load("psr_supply_high.raw")), ("_low", load("psr_supply_low.raw"))):
+    for level, name in LEVELS:
+        plot = supply if name == "psr_supply.raw" else load(name)
         vdd = plot["v(vdd)"]
         pins = highest(plot, (plot["v(out)"] - plot["v(vref)"]) / vdd, 1e6, 100e6)
         adc = highest(plot, (plot["v(adco)"] - plot["v(adcr)"]) / vdd, 1e6, 100e6)
