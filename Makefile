@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python3
 # the post scripts and checks that signoff runs call python3 from PATH
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: bench opcheck test signoff crossings layout plots extract datasheet clean
+.PHONY: bench opcheck test signoff crossings layout plots extract datasheet logic cosim flow clean
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
@@ -65,6 +65,17 @@ datasheet: $(VENV)/.done
 	test -f build/signoff/$(basename $(notdir $(CONFIG)))/report.json || $(MAKE) layout
 	test -f build/signoff/$(basename $(notdir $(CONFIG)))/report.json || { signoff run $(CONFIG); test $$? -le 1; }
 	$(PYTHON) -m tickbridge.datasheet --config $(CONFIG)
+
+# the global-chop sequencer: its testbench on the real-number model, the library that the
+# co-simulation deck loads, and its OpenROAD flow
+logic: $(VENV)/.done
+	$(PYTHON) tb/run.py
+
+cosim:
+	sh tb/build_cosim.sh build/cosim
+
+flow: $(VENV)/.done
+	$(PYTHON) flow/run.py build/flow
 
 clean:
 	rm -rf build spec

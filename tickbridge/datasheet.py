@@ -29,7 +29,11 @@ CONFIG = "signoff/tickbridge.toml"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # paths whose uncommitted changes bear on a run, the generator itself left out
-SOURCES = ("spice", "benches", "signoff", "layout", "tickbridge", ":(exclude)tickbridge/datasheet.py")
+SOURCES = ("spice", "benches", "signoff", "layout", "tickbridge", "rtl", "tb", "flow",
+           ":(exclude)tickbridge/datasheet.py")
+
+# what the command benches of the sequencer simulate in place of a netlist
+LOGIC_BENCHES = {"chopseq_bench": "RTL and model", "chopseq_flow": "routed"}
 
 # loop name in the loop bench, op-amp, row of its phase margin
 LOOPS = (("in1_32", "in1", "pm_in1"), ("in2_32", "in2", "pm_in2"),
@@ -103,6 +107,21 @@ NAMES = {
     "chop_gain_error": "Chopped gain error at gain 32",
     "t_chop": "t_chop, OUT - VREF within 0.01 % of a 1 V step after a CHOP toggle",
     "chop_supply_gain_1m": "Chopped supply gain at 1 MHz, pairs not locked to the ripple",
+    "chopseq_bench_failures": "Sequencer testbench on the real-number model, failed cases",
+    "chopseq_setup_slack_slow": "Sequencer setup slack at 32 MHz, slow corner, 5 % derate",
+    "chopseq_hold_slack_slow": "Sequencer hold slack, slow corner, 5 % derate",
+    "chopseq_setup_slack_fast": "Sequencer setup slack at 32 MHz, fast corner, 5 % derate",
+    "chopseq_hold_slack_fast": "Sequencer hold slack, fast corner, 5 % derate",
+    "chopseq_drc_violations": "Sequencer routing DRC violations",
+    "chopseq_antenna_violations": "Sequencer antenna violations",
+    "chopseq_cell_area": "Sequencer standard-cell area after synthesis",
+    "chopseq_core_area": "Sequencer core area after the flow",
+    "cosim_result_mismatch": "Co-simulated result against the sum of the run's ADC codes",
+    "cosim_offset_mismatch": "Co-simulated offset against the sum of the run's ADC codes",
+    "cosim_code_mismatches": "Co-simulated ADC codes not within half a code of the held voltage",
+    "cosim_spacing_mismatches": "Co-simulated D0 and D1 not a whole number of ripple periods apart",
+    "cosim_samples": "Co-simulated ADC samples in two pairs",
+    "cosim_gain_error": "Co-simulated chopped gain error at gain 32, aggressor on",
 }
 for _where, _words in (("pins", "at the pins"), ("adc", "at the ADC's sampling capacitors")):
     for _level, _state in (("", "bridge balanced"), ("_high", "OUT - VREF at +0.5 V"),
@@ -175,9 +194,40 @@ MODES = (
 
     "CHOP swaps INP and INN ahead of in1 and in2 (global chop). With D0 an ADC sample taken with CHOP low "
     "and D1 one taken with CHOP high, (D0 - D1)/2 is the gain times INP - INN and the offsets of every "
-    "op-amp cancel, while (D0 + D1)/2 is the offset itself. The SoC toggles CHOP, waits t_chop, takes its "
-    "sample, and spaces D0 and D1 by a whole number of ripple periods by timing both from the clock that "
-    "makes the ripple, so that the ripple cancels in the difference as well.",
+    "op-amp cancel, while (D0 + D1)/2 is the offset itself. The sequencer below toggles CHOP, waits t_chop, "
+    "takes each sample, and spaces D0 and D1 by a whole number of ripple periods by timing both from the "
+    "clock that makes the ripple, so that the ripple cancels in the difference as well.",
+)
+
+SEQUENCER = (
+    "The global-chop sequencer (chopseq, rtl/chopseq.sv) is synthesisable logic for the SoC's clock "
+    "domain, placed beside the front end and clocked by the clock that makes the ripple. On a rising edge "
+    "of start it latches its configuration, lowers PD, waits for wake-up, and takes N pairs of ADC "
+    "samples, toggling CHOP between the two samples of each pair. The pairs alternate their order (D0 D1, "
+    "then D1 D0), so a drift that is linear in time cancels over each two pairs. PD rises after the last "
+    "sample, and done rises once result and offset hold their sums.",
+
+    "Every CHOP edge, every adc_start and the fall of PD land on the same phase of the ripple period, "
+    "at the end of the fourth cycle of a period counted from start, so D0 and D1 are always a whole "
+    "number of ripple periods apart. Each wait lasts its count of periods and at least 640 clock cycles, 20 us at "
+    "32 MHz. A configuration with N of 0 or above 255, a period of 3 cycles or fewer, or a wait or "
+    "wake-up shorter than 640 cycles is refused with error asserted and PD left high, and an ADC that "
+    "answers no adc_start within 256 cycles abandons the measurement the same way.",
+)
+
+SEQUENCER_PORTS = (
+    ("clk, rst_n", "input", "the SoC clock that makes the ripple, asynchronous reset low"),
+    ("start", "input", "a rising edge starts one measurement, ignored while one runs"),
+    ("cfg_period[7:0]", "input", "clock cycles a ripple period, 4 to 255"),
+    ("cfg_wait[7:0]", "input", "t_chop in ripple periods"),
+    ("cfg_wake[7:0]", "input", "wake-up wait after PD falls, in ripple periods"),
+    ("cfg_pairs[8:0]", "input", "N, the number of pairs, 1 to 255"),
+    ("adc_valid, adc_data[15:0]", "input", "the ADC's conversion done and its two's complement code"),
+    ("pd, chop", "output", "to the front end's PD and CHOP pins"),
+    ("adc_start", "output", "one-cycle strobe, sample now"),
+    ("result[25:0]", "output", "sum over the N pairs of (D0 - D1)/2, two's complement with one fractional bit"),
+    ("offset[25:0]", "output", "sum over the N pairs of (D0 + D1)/2, in the same format"),
+    ("done, error", "output", "sums ready, measurement refused or abandoned, each held until the next start"),
 )
 
 
@@ -344,6 +394,8 @@ def netlist_kind(folder):
 def bench_netlist(run, bench):
     if bench == "model":
         return "model"
+    if bench in LOGIC_BENCHES:
+        return LOGIC_BENCHES[bench]
     folders = sorted(path for path in (Path(run) / "spec" / bench).glob("*") if path.is_dir())
     if not folders:
         return ""
@@ -778,6 +830,10 @@ def document(config_path, corners, lines, report, commit, changes, figures, run)
     parts.append(heading("Power-down and chopped input", "-"))
     parts.extend(paragraph(text) for text in MODES)
 
+    parts.append(heading("Global-chop sequencer", "-"))
+    parts.extend(paragraph(text) for text in SEQUENCER)
+    parts.append(list_table(("port", "direction", "description"), SEQUENCER_PORTS, (24, 10, 66)))
+
     parts.append(heading("Corners", "-"))
     parts.append(paragraph("Every row holds at each corner below unless it names its own. Mismatch rows run "
                            "fixed-seed samples at the corners that they name."))
@@ -833,6 +889,9 @@ def document(config_path, corners, lines, report, commit, changes, figures, run)
         parts.append(f".. figure:: {cell}_layout.png\n   :alt: {cell} layout\n\n" + textwrap.indent(paragraph(
             f"{words} Drawn by layout/{'macro' if cell == 'tickbridge' else cell}.py and plotted by "
             f"layout/plot.py from build/layout/{cell}.gds."), "   "))
+    parts.append(".. figure:: chopseq_layout.png\n   :alt: chopseq layout\n\n" + textwrap.indent(paragraph(
+        "chopseq: the sequencer routed on sky130hd by the OpenROAD flow scripts (make flow), plotted by "
+        "flow/run.py from the flow's final GDS."), "   "))
     return "\n".join(parts)
 
 

@@ -484,10 +484,104 @@ def powerdown():
     show("pd_sequence_recovery_us", max(recoveries), 4)
 
 
+# the co-simulated sequencer: two pairs, codes of a 16-bit adc over 1.8 V, sums of 26 bits with
+# one fractional bit. D0 and D1 of a pair must be whole ripple periods apart within 1 ns, against
+# a clock cycle of 31.25 ns
+COSIM_PAIRS = 2
+COSIM_SAMPLES = 2 * COSIM_PAIRS
+CODE_BITS = 16
+SUM_BITS = 26
+CODE_LSB = 1.8 / 2 ** CODE_BITS
+LOGIC_HIGH = 1.8
+LEVEL_HIGH = 1.0
+SPACING_TOLERANCE = 1e-9
+
+
+def rising_edges(run, node, high):
+    return measure.clock_edges(run.scale, run[node], high / 2, falling=False)
+
+
+def signed_word(run, prefix, width, instant, high):
+    """The two's complement word on the nodes prefix0 (lsb) up, read at the instant."""
+    bits = np.array([np.interp(instant, run.scale, run[f"v({prefix}{index})"]) for index in range(width)]) / high
+    if np.any((bits > 0.05) & (bits < 0.95)):
+        raise SystemExit(f"{prefix}: a bit is between levels at {instant * 1e6:.4f} us")
+    value = sum(int(bit > 0.5) << index for index, bit in enumerate(bits))
+    return value - (1 << width) if value >> (width - 1) else value
+
+
+def cosim_figures(run):
+    """Figures of one co-simulated measurement, and the reason it has no result, if any.
+
+    Each code pairs with the adc_start before it. A pair counts as a spacing mismatch when its
+    samples are not one with CHOP low (D0) and one with CHOP high (D1), and every missing sample
+    or pair counts as a mismatch.
+    """
+    starts = rising_edges(run, "v(adc_start)", LEVEL_HIGH)
+    valids = rising_edges(run, "v(adc_valid)", LEVEL_HIGH)
+    dones = rising_edges(run, "v(done)", LEVEL_HIGH)
+    seen = len(valids)
+    count = min(len(starts), seen, COSIM_SAMPLES)
+    starts = starts[:count]
+    codes = [signed_word(run, "data", CODE_BITS, instant, LEVEL_HIGH) for instant in valids[:count]]
+    held = np.interp(starts, run.scale, run["v(adco)"] - run["v(adcr)"])
+    chop_high = np.interp(starts, run.scale, run["v(chop)"]) > LOGIC_HIGH / 2
+    figures = {"samples": seen}
+
+    reasons = []
+    if seen != COSIM_SAMPLES:
+        reasons.append(f"{seen} adc samples, {COSIM_SAMPLES} expected")
+    if len(dones) != 1:
+        reasons.append(f"done rose {len(dones)} times, once expected")
+    if np.max(run["v(error)"]) > LEVEL_HIGH / 2:
+        reasons.append("error was raised")
+    if len(starts) < seen:
+        reasons.append(f"{seen} adc_valid pulses against {len(starts)} adc_start")
+
+    figures["code_mismatches"] = COSIM_SAMPLES - count + sum(
+        abs(code - volts / CODE_LSB) > 0.5 for code, volts in zip(codes, held))
+
+    spacing = 0
+    for pair in range(COSIM_PAIRS):
+        first, second = 2 * pair, 2 * pair + 1
+        if second >= count or chop_high[first] == chop_high[second]:
+            spacing += 1
+            continue
+        periods = (starts[second] - starts[first]) * RIPPLE
+        spacing += abs(periods - round(periods)) / RIPPLE > SPACING_TOLERANCE or round(periods) < 1
+    figures["spacing_mismatches"] = spacing
+
+    if reasons:
+        figures["result_mismatch"] = figures["offset_mismatch"] = 1
+        return figures, "; ".join(reasons)
+
+    # the sums hold (D0 - D1)/2 and (D0 + D1)/2 with one fractional bit, so their words are the
+    # plain sums of the codes
+    signs = np.where(chop_high, -1, 1)
+    result = signed_word(run, "result", SUM_BITS, dones[0], LEVEL_HIGH)
+    offset = signed_word(run, "offset", SUM_BITS, dones[0], LEVEL_HIGH)
+    figures["result_mismatch"] = int(result != sum(sign * code for sign, code in zip(signs, codes)))
+    figures["offset_mismatch"] = int(offset != sum(codes))
+
+    pin_ripple(run, starts[0], starts[-1])
+    differential = measure.time_average(run.scale, run["v(inp)"] - run["v(inn)"], starts[0], starts[-1])
+    figures["gain_error_pct"] = (result / 2 / COSIM_PAIRS / (GAIN * differential / CODE_LSB) - 1) * 100
+    return figures, ""
+
+
+def cosim_chop():
+    figures, reason = cosim_figures(load("cosim_chop.raw"))
+    for name in ("samples", "result_mismatch", "offset_mismatch", "code_mismatches", "spacing_mismatches"):
+        show(name, figures[name])
+    if reason:
+        raise SystemExit(f"cosim_chop: no result to judge: {reason}")
+    show("gain_error_pct", figures["gain_error_pct"], 4)
+
+
 BENCHES = {"psr": psr, "chopper_path": chopper_path, "swing": swing, "loop": loop, "step": step, "main": main_function, "modes": modes,
            "diffamp_loop": diffamp_loop, "inamp_loop": inamp_loop, "vref_loop": vref_loop, "slew": slew,
            "powerdown": powerdown, "chop_offset": chop_offset,
-           "chop": chop}
+           "chop": chop, "cosim_chop": cosim_chop}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
