@@ -307,9 +307,11 @@ chopper and the power-down switches, unless a row names another run.
 Review of the third release
 ---------------------------
 
-The plan's output filter was read against the landed circuit before the cell was drawn. Figures
-in this table come from ``signoff run signoff/tickbridge.toml`` at commit e940f39 (SIGNOFF PASS),
-which simulates the front end on the five extracted cells, unless a row names another run.
+The plan's output filter and sequencer were read against the landed circuit before they were
+built. Figures of T1 and T6 come from ``signoff run signoff/tickbridge.toml`` at commit e940f39
+(SIGNOFF PASS), which simulates the front end on the five extracted cells, unless a row names
+another run. Figures of T2 to T5 come from the same command at commit 691db93, whose verdict is
+given below the table.
 
 .. list-table::
    :header-rows: 1
@@ -335,6 +337,46 @@ which simulates the front end on the five extracted cells, unless a row names an
        pin's own ripple from 10 to 100 MHz is -33.0 dB at most (OUT, ff_hot, +0.5 V). Not met
        at the crossing ss_cold_rc_low: -28.0 dB at +0.5 V (``make crossings`` at commit
        1635149), on signoff/pending.
+   * - T2
+     - Waits counted in ripple periods bound no time. With a 4 MHz ripple from a 32 MHz clock,
+       a wait of 20 periods is 5 us and leaves part of a 1 V chop step in each sample. A period
+       too short for the fixed count never strobes the ADC, and a missing adc_valid stalls the
+       sequencer, each with PD low and no done or error.
+     - chopped gain error, sleep current, bad configuration unhandled
+     - Every wait lasts its count of periods and at least 640 cycles. The configuration is
+       latched at start and refused, with error and PD high, for N of 0 or above 255, a period
+       of 3 cycles or fewer, or a wait or wake-up under 640 cycles, counted over the shorter
+       wait with PD high. No adc_valid within 256 cycles abandons the measurement the same way.
+     - chopseq_bench: the refusal cases, the accepted wait of exactly 640 cycles, the ADC
+       time-out and the waits of every measurement, from the bench's own time stamps (32 of 32
+       cases pass).
+   * - T3
+     - result and offset were widened by two fractional bits only, so two pairs near full scale
+       wrap a 16-bit integer part.
+     - wrong results from N = 2 near full scale
+     - result and offset are 26 bits, the ADC's 16 plus 8 for N up to 255, a sign bit and one
+       fractional bit. N above 255 is refused.
+     - chopseq_bench: both signs of full scale at N = 255 and N = 5, each sum equal bit for bit
+       to that of the codes sent.
+   * - T4
+     - t_chop is defined at 100 uV, 3.6 codes of a 16-bit ADC, so a bench whose waits equal
+       t_chop misses a one-code check. A co-simulation with a one-code tolerance has no margin
+       and, compared with its own samples, can't see a spacing error.
+     - the sequencer's rows fail or would have to be loosened
+     - The 640-cycle floor covers settling to one code. The co-simulation compares the
+       sequencer's sums bit for bit with those of the same run's codes, each code with its held
+       voltage in the raw file within half a code, and the instants of D0 and D1 in the raw file
+       with whole ripple periods, near full scale.
+     - cosim_chop at tt: 4 samples, 0 result and offset mismatches, every code within 0.23
+       code, both pairs 21.000 us apart, chopped gain error -0.58 %.
+   * - T5
+     - The sequencer's area budget of 3,000 um2 was short.
+     - the macro's floorplan
+     - about 5,000 um2 of cells and 10,000 um2 of core for chopseq, confirmed after the first
+       synthesis
+     - chopseq_flow: 6,686 um2 of cells with 140 flip-flops, unmet against 5,000 um2 after
+       three recorded attempts (the first synthesis gave 8,105 um2 with 124 flip-flops) and on
+       signoff/pending, and a core of 9,372 um2, within 10,000 um2.
    * - T6
      - The supply path above 1 MHz depends on the output level, and is largest at OUT - VREF
        of +0.5 V, so a corner near 2 MHz would leave about -28 dB at 10 MHz there.
@@ -347,3 +389,8 @@ which simulates the front end on the five extracted cells, unless a row names an
      - supply_gain_hf_pins, _high and _low at every corner: -35.0 dB worst (ff_hot, +0.5 V),
        and over mismatch -33.4 dB (ff_hot sample 2). ``signoff run signoff/outfilt.toml`` at
        the same commit: corner 0.685 MHz (ss_hot) to 1.117 MHz (ff_hot).
+
+The run at commit 691db93 ends in SIGNOFF OPEN. chopseq_cell_area is unmet (T5) and stands on
+signoff/pending with its three attempts, and the other 70 of the 71 rows are met, with each of the
+four planted faults caught. The run took 898 s wall on an otherwise idle machine, the flow and the
+co-simulation included.

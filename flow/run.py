@@ -4,11 +4,9 @@ import math
 import os
 import re
 import signal
-import struct
 import subprocess
 import sys
 import time
-import zlib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -129,15 +127,6 @@ def plot(gds, png):
     view.save_image(png, PLOT_WIDTH, int(PLOT_WIDTH * box.height() / box.width()))
 
 
-def add_text(path, key, text):
-    # a tEXt chunk just before IEND, so that the picture names the run that drew it
-    data = path.read_bytes()
-    body = key.encode("latin-1") + b"\0" + text.encode("latin-1")
-    chunk = struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body))
-    end = data.rindex(b"IEND") - 4
-    path.write_bytes(data[:end] + chunk + data[end:])
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("work", nargs="?", type=Path,
@@ -218,6 +207,8 @@ def main():
          "-rd", f"png={png}"], work / "plot.log", deadline, cap=PLOT_SECONDS, env=environment, cwd=work)
     if not png.is_file():
         raise FlowError(f"klayout wrote no {png}")
+    sys.path.insert(0, str(ROOT))
+    from tickbridge.picture import add_text
     add_text(png, "Software", f"flow/run.py from {results.relative_to(work) / '6_final.gds'}")
 
     for name in FIGURES:

@@ -1,24 +1,16 @@
 import os
-import struct
 import sys
-import zlib
 from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from tickbridge.picture import add_text  # noqa: E402
+
 PROPERTIES = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 WIDTH = 900
-
-
-def add_text(path, key, text):
-    # tEXt chunk just before IEND, so the file names the script that made it
-    data = path.read_bytes()
-    body = key.encode("latin-1") + b"\0" + text.encode("latin-1")
-    chunk = struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body))
-    end = data.rindex(b"IEND") - 4
-    path.write_bytes(data[:end] + chunk + data[end:])
 
 
 def main():

@@ -782,7 +782,9 @@ def sentence(text):
 
 
 def number(value):
-    return f"{value:.4g}"
+    # whole figures of five digits or more, such as areas, are printed without an exponent
+    text = f"{value:.4g}"
+    return f"{value:.0f}" if "e+" in text else text
 
 
 def limit_words(row):

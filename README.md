@@ -25,10 +25,9 @@ op-amp inputs, where no current flows. The difference amplifier (opamp_p) and th
 (opamp_vref) use a PMOS-input op-amp with an NMOS second stage, so their Miller capacitors
 couple to ground and not to VDD. opamp_vref has a wider pair, because its input sits at VDD/2
 where its tail has the least room, and keeps a 1.8 pF Miller capacitor for its phase margin,
-where opamp_p has 1.35 pF for a faster diffamp. Every current derives from IBIAS. The front end
-has no logic of its own, because the gain select is decoded by transistors in the gain network
-and the ADC clock belongs to the testbench, so there is no logic bench, logic flow or logic
-fault.
+where opamp_p has 1.35 pF for a faster diffamp. Every current derives from IBIAS. The gain select
+is decoded by transistors in the gain network. The chop and power-down sequence is run by a
+synthesisable sequencer, chopseq, in the SoC's clock domain (section Global-chop sequencer).
 
 diffamp and the VREF buffer close their loops at OUT_I and VREF_I, ahead of a passive output
 filter (outfilt) that drives the pins OUT and VREF and holds the supply gain under -30 dB up to
@@ -78,6 +77,8 @@ is:
 2. Set CHOP high, wait t_chop, and take D1.
 3. Space D0 and D1 by a whole number of ripple periods, by timing CHOP and the ADC from the clock
    that makes the ripple, so that the ripple drops out of D0 - D1.
+
+The sequencer chopseq runs this sequence in logic (section Global-chop sequencer).
 
 Each toggle steps OUT - VREF by twice the signal, up to 1 V at full scale, and t_chop is the
 settling of that step to 0.01 %. The SoC may use the limit of 20 us or the worst figure of the
@@ -158,6 +159,171 @@ row and diffamp stays as drawn and signed off. The op-amps now slew into the fil
 through RF: in `signoff sim signoff/tickbridge.toml slew` at commit e940f39 diffamp's rising edge
 is 1.1 V/us at ss_cold, where it was 13.0 V/us into the ADC alone at commit c750612, and every
 settling row is met with the filter in place.
+
+## Global-chop sequencer
+
+chopseq (rtl/chopseq.sv) runs the global chop from the SoC's clock that makes the ripple. On a
+rising edge of start it latches its configuration and checks it, lowers PD, waits for wake-up and
+takes N pairs of ADC samples, toggling CHOP between the two samples of each pair. It sums
+(D0 - D1)/2 into result and (D0 + D1)/2 into offset, raises PD after the last sample and asserts
+done once both sums are complete. It is synthesisable SystemVerilog for the SoC's 1.8 V digital
+domain and is delivered as RTL and as a block routed on sky130hd. The macro does not contain it.
+
+| port | direction | description |
+|---|---|---|
+| clk, rst_n | input | the SoC clock that makes the ripple, and an asynchronous reset, active low |
+| start | input | a rising edge starts one measurement, and is ignored while one runs |
+| cfg_period[7:0] | input | clock cycles a ripple period, 4 to 255 |
+| cfg_wait[7:0] | input | t_chop, in ripple periods |
+| cfg_wake[7:0] | input | wake-up wait after PD falls, in ripple periods |
+| cfg_pairs[8:0] | input | N, the number of pairs, 1 to 255 |
+| adc_valid, adc_data[15:0] | input | the ADC's conversion done, and its code in two's complement |
+| pd, chop | output | to the front end's PD and CHOP pins |
+| adc_start | output | one-cycle strobe, sample now |
+| result[25:0] | output | sum over the N pairs of (D0 - D1)/2, two's complement with one fractional bit |
+| offset[25:0] | output | sum over the N pairs of (D0 + D1)/2, in the same format |
+| done, error | output | sums ready, and measurement refused or abandoned, each held until the next start |
+
+The ports are declared unsigned, because OpenSTA rejects a signed top-level port, and the logic
+takes adc_data as signed. The ADC's width is the parameter ADC_WIDTH (16), and the sums are
+ADC_WIDTH + 10 bits wide, so no sum can wrap at N = 255 with full-scale codes of either sign.
+result / 2 / N is G (INP - INN) in codes, with every op-amp's offset removed, and offset / 2 / N
+is that offset.
+
+### Sequence
+
+The SoC sets the configuration and raises start. Then:
+
+1. The configuration is latched and checked with PD still high, for up to 640 cycles.
+2. PD falls. After cfg_wake periods adc_start takes D0 with CHOP low.
+3. Once adc_valid has come and the code is summed, CHOP toggles, and after cfg_wait periods
+   adc_start takes D1.
+4. The next pair starts in the polarity of the last sample, so the pairs alternate their order
+   (D0 D1, then D1 D0), and a drift that is linear in time cancels over each two pairs.
+5. PD rises with the last adc_valid, and done rises about 26 cycles later, when the sums are
+   complete.
+
+Every CHOP edge, every adc_start and the fall of PD land on the clock edge that ends the fourth
+cycle of a ripple period counted from start (phase K + 1 with the fixed count K = 3). D0 and D1
+are therefore always a whole number of ripple periods apart, whatever the wait and the ADC's
+latency. Each wait lasts its count of periods and at least 640 cycles, which is 20 us at the
+fastest clock of 32 MHz and covers the worst t_chop and wake-up of the results table. The sums are
+formed bit-serially, one bit a cycle, so a CHOP toggle and the next pair each wait for the sum of
+the sample before. adc_data is read in the cycle in which adc_valid is high.
+
+A configuration is refused with error asserted, PD left high and no adc_start, for N of 0 or
+above 255, a period of 3 cycles or fewer, or a wait or wake-up shorter than 640 cycles. The last
+is found by counting cycles over the shorter of the two waits, never by multiplying a count of
+periods by the period, which would put two multipliers in the block. An ADC that gives no
+adc_valid within 256 cycles of adc_start abandons the measurement with error asserted and PD
+raised. PD always rises after the last sample, and a start that is held high starts no other
+measurement. The Tick-Bridge architecture (section Global-chop sequencer) keeps PD low while
+start is held, for measurements back to back, and that is not built.
+
+For the modem's 1 MHz ripple and a 32 MHz clock the configuration is:
+
+| field | value | reason |
+|---|---|---|
+| cfg_period | 32 | 32 MHz over 1 MHz |
+| cfg_wait | 20 | 20 us, 640 cycles, above the worst t_chop of 12.6 us (ss_hot) |
+| cfg_wake | 20 | 20 us, above the worst wake-up of 11.2 us (ss_hot) |
+| cfg_pairs | N | 1 to 255 |
+
+A measurement then takes about 40 + 22 N us when the ADC answers within a few cycles, so that
+its latency and the 26 cycles of the sum fit in one ripple period. A slower ADC adds up to two
+ripple periods a pair.
+
+### Verification
+
+| bench | runs | figures |
+|---|---|---|
+| chopseq_bench | tb/run.py: tb/chopseq_tb.sv in Icarus Verilog, with the real-number model of the front end (tb/frontend_model.sv) and an ideal ADC (tb/adc_model.sv) | `cases`, `failures` |
+| cosim_chop | benches/cosim_chop.sp: the sequencer in d_cosim with the front end on its extracted cells, at tt | `samples`, `result_mismatch`, `offset_mismatch`, `code_mismatches`, `spacing_mismatches`, `gain_error_pct` |
+| chopseq_flow | flow/run.py: the OpenROAD flow scripts on sky130hd, then OpenSTA at each corner | `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns`, `drc_violations`, `antenna_violations`, `cell_area_um2`, `design_area_um2`, `core_area_um2`, `flip_flops` |
+
+The real-number model gives OUT - VREF as G (INP - INN), with its sign set by CHOP, plus an
+offset of 150 mV and the 10 mVpp square ripple of the bench fixture at the worst supply gain at
+1 MHz (-43.6 dB, ff_hot). After each CHOP toggle and after PD falls it settles with one time
+constant taken from t_chop (12.6 us to 0.01 %) and wake-up (11.2 us to 0.1 %), both at ss_hot. Its
+gain is 32 less the gain error at tt (0.55 %). Every parameter is from the sign-off run at commit
+e940f39. The ADC model quantises to 16 bits over 1.8 V and answers after 20 cycles. The testbench
+has 32 cases, and each prints one line:
+
+- results at six inputs from zero to ±22 mV against G (INP - INN), within half a code and 0.1 code
+  of settling a pair, with the offset removed and the offset itself within the ripple's size;
+- both signs of full scale at N = 255 and at N = 5, where the sums must equal bit for bit those of
+  the codes that the ADC sent;
+- each refused configuration (N of 0, 256 and 511, a period of 3 and 0, a wait or wake-up of 0
+  and of 19 periods of 32 cycles), a wait of exactly 640 cycles that is accepted, the ADC time-out,
+  a start during a measurement and a reset in the middle of one;
+- over every measurement: the sums against the codes, every event on the same phase of the
+  period, the order of the pairs, each wait against its periods and the floor from the bench's
+  own time stamps, PD high at the end and after every error, done and error held, and no unknown
+  output at any clock edge after reset, which Icarus, being four-state, can see.
+
+The co-simulation runs two pairs at tt with the aggressor on and OUT - VREF near ±0.45 V
+(imb = 0.45/32/VDD). The sequencer is built by `make cosim` (`ngspice vlnggen`, which runs
+Verilator) into build/cosim/chopseq_cosim.so. ngspice 45's Verilator shim reads an output port
+through a 32-bit mask, so a port wider than 32 bits returns wrong upper bits. The wrapper
+tb/chopseq_cosim.sv therefore has one input vector and two output vectors (status with result,
+and offset), and tb/build_cosim.sh checks their order in the generated port table. PD and CHOP
+reach the pins from dac_bridge outputs through the fixture's 1 kOhm with 1 ns edges. The ADC is
+made of ngspice's own elements: an ideal two-stage sample and hold of the difference of the
+fixture's two sampling capacitors, which track throughout, opens on adc_start, B sources quantise
+the held voltage, and a register of XSPICE flip-flops loads the code two cycles later and answers
+with adc_valid after four (failure note "Codes lost on the way into the co-simulated
+sequencer"). The post reads the codes, the held voltages and the instants of adc_start from the
+raw file.
+
+The flow (`make flow`, flow/config.mk) synthesises with ABC's area script, Han-Carlson adders and
+the state register in the RTL's encoding (Yosys's -nofsm), and repairs at a slow and a fast
+Liberty corner: ss at 1.60 V and -40 C, and ff at 1.95 V and -40 C. The kit has no library at
+1.62 and 1.98 V, so the nearest outside the supply range are taken. At 1.60 V the block is slower
+cold than at 100 C. The SoC has 30 % of the 31.25 ns cycle at every input and output, counted
+from the mean clock arrival at the block's registers, and rst_n is an asynchronous input bounded
+to one cycle (failure note "Sequencer port hold at the clock tree"). flow/run.py reads the final
+database and its parasitics in OpenSTA with one corner loaded at a time and a derate of 5 % each
+way, and counts the detailed router's violations and check_antennas. The routed block is
+doc/chopseq_layout.png, drawn by `python3 flow/run.py build/flow --png doc/chopseq_layout.png`.
+
+### Results
+
+From `signoff run signoff/tickbridge.toml` at commit 691db93:
+
+| figure | limit | value |
+|---|---|---|
+| testbench cases failed, of 32 | 0 (own) | 0 |
+| co-simulated samples | 4 (own) | 4 |
+| co-simulated result and offset against the sums of the run's codes | 0 (own) | 0 and 0 |
+| co-simulated codes further than half a code from their held voltage | 0 (own) | 0 |
+| co-simulated pairs not a whole number of ripple periods apart (1 ns) | 0 (own) | 0 |
+| co-simulated chopped gain error, % | ±2 (own) | -0.58 |
+| setup slack at 32 MHz, slow / fast, ns | positive (own) | 16.43 / 20.05 |
+| hold slack, slow / fast, ns | positive (own) | 0.384 / 0.108 |
+| router DRC and antenna violations | 0 (own) | 0 and 0 |
+| cells after synthesis, um2 | 5,000 (own) | 6,686, unmet |
+| core, um2 | 10,000 (own) | 9,372 |
+| placed cells, taps and buffers included, um2 | | 7,846 |
+| flip-flops | | 140 |
+
+The run ends in SIGNOFF OPEN, because chopseq_cell_area is unmet, and meets the other 70 of its
+71 rows. Each of its four planted faults is caught, among them chopseq_pairs_not_alternated
+(tests/faults/), a slip that sends the sequencer from the second sample of a pair back to the
+CHOP toggle, so every pair runs D0 D1. Its testbench then fails the cases pair_order and
+wait_lengths. In the co-simulation each code lies within 0.23 of a code of its held voltage, and
+D0 and D1 of both pairs are 21.000 us apart. The chopped gain error of -0.58 % is near the gain
+bench's 0.55 % at tt rather than the chop bench's 0.38 %. The co-simulated ADC reads the
+capacitors while their switches track, so its samples carry no hold step, which may account for
+the difference. That was not checked.
+
+The Tick-Bridge architecture budgets about 5,000 um2 of cells (section Global-chop sequencer),
+for some 90 flip-flops and two 25-bit adders. The first synthesis gave 8,105 um2 with 124 flip-flops and two 26-bit parallel adders, and the
+committed sequencer, with bit-serial sums and one counter for the waits and the sum's bits, has
+140 flip-flops in 6,686 um2. The flip-flops alone take 3,705 um2, because the sums (52), the held
+code (16), the latched configuration (32) and the counters (26) must each be stored. The row is
+unmet and on signoff/pending, with the three attempts in failure notes ("Sequencer cell area,
+first synthesis", "bit-serial sums" and "shared counter"). The core of 9,372 um2 holds its own
+budget of 10,000 um2.
 
 ## Layout
 
@@ -241,7 +407,10 @@ the gain error 0.76 % (ff_hot, 2 %) and the settling 9.5 us (ss_hot, 15 us).
 
 Every figure of the front end comes from `signoff run signoff/tickbridge.toml` at commit e940f39
 (SIGNOFF PASS), which simulates all five cells from their extracted layouts (Magic, capacitance
-only). doc/datasheet.rst is generated from the same run and gives each row with its limit. The
+only). The same command at commit 691db93, which adds the sequencer's rows, gave the same value
+for each of the 589 figures of that run in spec/values.csv, and ends in SIGNOFF OPEN on the
+sequencer's cell area alone (section Global-chop sequencer). doc/datasheet.rst is generated from
+the run at 691db93 and gives each row with its limit. The
 figures of each cell alone and of the macro are in the section Layout, from the runs of their own
 configurations. The slew rates come from `signoff sim signoff/tickbridge.toml slew --samples 0`
 at the same commit, because no row uses that bench and the sign-off leaves it out.
@@ -339,8 +508,8 @@ is met at each of them but one: at ss_cold_rc_low (ss, 1.62 V, -40 C, resistors 
 low) the supply gain at the ADC's capacitors with OUT - VREF at +0.5 V reads -28.0 dB at 7 MHz
 against -30 dB (failure note "Supply gain at the ADC's capacitors at the crossing
 ss_cold_rc_low"). `signoff/pending` lists that row, the output filter's drawn area (19,854 um2
-against the plan's budget of 12,000 um2) and the global-chop sequencer of the third release,
-which is not built.
+against the plan's budget of 12,000 um2) and the sequencer's cell area (6,686 um2 against about
+5,000 um2, section Global-chop sequencer).
 
 ## Model
 
@@ -406,6 +575,9 @@ make plots                # doc/CELL_layout.png of each cell and of the macro (t
 make extract              # signoff's extraction of each cell and the macro, then each op-amp loop bench on it
 make crossings            # each block's shortest bench at the crossings, into doc/crossings.rst
 make datasheet            # doc/datasheet.rst and its plots from the last sign-off run
+make logic                # the sequencer's testbench in Icarus Verilog
+make cosim                # the sequencer's library for the co-simulation deck, into build/cosim/
+make flow                 # the sequencer through the OpenROAD flow, into build/flow/
 python -m tickbridge.budget --gain 32 --corner ss
 ```
 
@@ -420,14 +592,17 @@ sign-off first.
 
 The project needs ngspice 45, Python 3.11 with its venv module, the SKY130A PDK
 under `$PDK_ROOT`, Magic and netgen, a Python with KLayout's module named by `$PYTHON_EXE` (for
-the layout scripts), and `signoff`, the sign-off command of this machine. The Python packages are
+the layout scripts), and `signoff`, the sign-off command of this machine. The sequencer needs
+Icarus Verilog 13 for its testbench, Verilator 5 with g++ for `ngspice vlnggen`, and Yosys,
+OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` for its flow, with GNU time, which the
+flow scripts call. The Python packages are
 pinned in requirements.txt, and make installs them into build/venv the first time a target needs
 them. That venv comes first on the PATH of every recipe, because the post scripts that signoff
 runs call python3. signoff runs every bench at the corners and mismatch samples of the locked
 limits, judges each figure, and for a drawn cell and the macro runs DRC, LVS, extraction and the
 LEF check. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every
-failure is on the pending list. `.ci/run` installs the packages, runs `make test` and `make
-layout`, then `signoff run` on every configuration in signoff/, the drawn cells first (diffamp,
+failure is on the pending list. `.ci/run` installs the packages, runs `make test`, `make
+layout` and `make cosim`, then `signoff run` on every configuration in signoff/, the drawn cells first (diffamp,
 inamp, vref, bias, outfilt), then the macro and the front end, which simulate their extractions,
 and prints `signoff/pending`.
 
@@ -457,9 +632,12 @@ tickbridge/rawfile.py raises RawFileError on every one of these, and the tests h
 |---|---|
 | spice/ | one hand-written subcircuit a block (bias, chopper, opamp_n, opamp_p, opamp_vref, gainnet, vref, diffamp, outfilt), the input stage inamp (chopper, in1, in2 and gainnet) and the top level tickbridge |
 | layout/ | a klayout.db script a cell (diffamp.py, inamp.py, vref.py, bias.py, outfilt.py), macro.py, which places them and has Magic write the LEF, draw.py, the drawing steps they share, among them the units made by the kit's Magic generators, and plot.py, which draws doc/CELL_layout.png |
-| benches/ | ngspice decks psr, chopper_path, gain, swing, noise, loop, step, slew, idd, main, offset, modes, powerdown, chop_offset and chop, the bench fixture they share, and the benches of the cells alone: inamp_loop, vref_loop, diffamp_loop, bias and outfilt_corner |
+| benches/ | ngspice decks psr, chopper_path, gain, swing, noise, loop, step, slew, idd, main, offset, modes, powerdown, chop_offset, chop and cosim_chop, the bench fixture they share, and the benches of the cells alone: inamp_loop, vref_loop, diffamp_loop, bias and outfilt_corner |
 | tickbridge/ | measurement code (raw-file reader, loop gain, settling, slew, sine fit, the post scripts of the benches, the bench table and the operating-point check), the model, its bench characterise.py, the budget command and the datasheet generator |
-| tests/ | pytest cases of the measurement code, the operating-point check, the model, the budget, the datasheet and the crossings record, with their decks and netlists in tests/cases/ and the planted faults (four that patch a layout and its schematic alike, among them the output filter's stacked site, and two in layouts alone, which LVS catches) in tests/faults/ |
+| tests/ | pytest cases of the measurement code, the operating-point check, the model, the budget, the datasheet, the crossings record and the co-simulation's post, with their decks and netlists in tests/cases/ and the planted faults (four that patch a layout and its schematic alike, among them the output filter's stacked site, two in layouts alone, which LVS catches, and one in the sequencer, whose pairs stop alternating) in tests/faults/ |
+| rtl/ | the sequencer chopseq.sv |
+| tb/ | the sequencer's testbench, the real-number model of the front end and the ADC model it uses, run.py, which runs it in Icarus Verilog, and the wrapper and build script of the co-simulation library |
+| flow/ | the sequencer's OpenROAD flow configuration, its constraints, the hook and report scripts, and run.py, which runs the flow and prints its figures |
 | signoff/ | the locked limits, the configurations of the front end, of each drawn cell and of the macro, and the pending list |
 | crossings/ | the configuration of the crossings and table.py, which writes doc/crossings.rst |
 | doc/ | the datasheet and its plots (generated), the design review table, the crossings record, a note on each design failure met, and the layout plots |
