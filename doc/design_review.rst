@@ -302,7 +302,9 @@ chopper and the power-down switches, unless a row names another run.
        and the macro signed off as well, ``.ci/run`` on a clean clone of commit 9169342, with an
        empty HOME and nothing else running, took 13 min 37 s wall and 87 CPU minutes for all six
        configurations. With the output filter as a seventh, on a clean clone of commit 875868b
-       under the same conditions, it took 14 min 3 s wall.
+       under the same conditions, it took 14 min 3 s wall. With the sequencer's testbench,
+       co-simulation and flow in the front end's sign-off, on a clean clone of commit 8431e0a
+       under the same conditions, it took 17 min 23 s wall.
 
 Review of the third release
 ---------------------------
