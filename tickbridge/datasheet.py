@@ -209,8 +209,8 @@ SEQUENCER = (
 
     "Every CHOP edge, every adc_start and the fall of PD land on the same phase of the ripple period, "
     "at the end of the fourth cycle of a period counted from start, so D0 and D1 are always a whole "
-    "number of ripple periods apart. Each wait lasts its count of periods and at least 640 clock cycles, 20 us at "
-    "32 MHz. A configuration with N of 0 or above 255, a period of 3 cycles or fewer, or a wait or "
+    "number of ripple periods apart. Each wait lasts its count of periods and at least 640 clock "
+    "cycles, 20 us at 32 MHz. A configuration with N of 0 or above 255, a period of 3 cycles or fewer, or a wait or "
     "wake-up shorter than 640 cycles is refused with error asserted and PD left high, and an ADC that "
     "answers no adc_start within 256 cycles abandons the measurement the same way.",
 )
