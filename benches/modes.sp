@@ -1,4 +1,4 @@
-Tick-Bridge power-up with the select pins at 00, then 01, 11 and 10, and the gain at each code
+Tick-Bridge power-up with the select pins at 00, then 01, 11 and 10, select changes at full scale, and the gain at each code
 .include ../spice/tickbridge.spice
 .include fixture.spice
 xdut VDD_IP VSS_IP INP INN IBIAS SEL8 SEL32 PD CHOP OUT VREF tickbridge
@@ -10,8 +10,31 @@ save v(out) v(vref) v(vdd) v(sel8) v(sel32) v(inp) v(inn)
 tran 10n 115u
 write modes.raw v(out) v(vref) v(vdd) v(sel8) v(sel32)
 
-* gain at each code (SEL8 first), from inputs 5 mV either side of the bridge imbalance
+* select changes at full scale: bridge balanced, a clean source in series with INP sets OUT - VREF
+* to +0.5 V and then -0.5 V at gain 32, and SEL32 rises at 5 us and falls at 30 us. the imbalance
+* above moves OUT - VREF by 0.1 V at most, and the recovery grows with the step
 alterparam powerup=0
+alterparam imb=0
+alterparam vsig=15.625m
+alterparam tsel1=5u
+alterparam tsel2=30u
+alterparam tsel3=60u
+alterparam sel8_2=0
+alterparam sel32_2=0
+alterparam sel8_3=0
+alterparam sel32_3=0
+reset
+tran 10n 55u
+write modes_full_high.raw v(out) v(vref)
+
+alterparam vsig=-15.625m
+reset
+tran 10n 55u
+write modes_full_low.raw v(out) v(vref)
+
+* gain at each code (SEL8 first), from inputs 5 mV either side of the bridge imbalance
+alterparam imb=0.002
+alterparam vsig=0
 alterparam sel8=0
 alterparam sel32=0
 reset

@@ -83,7 +83,9 @@ NAMES = {
     "main_typical": "Gain error at gain 32 from ADC samples, aggressor on",
     "main": "Gain error at gain 32 from ADC samples, aggressor on",
     "main_supply_gain_1m": "Supply gain at 1 MHz from ADC samples, aggressor on",
-    "mode_recovery": "Recovery after power-up and after each select change",
+    "mode_recovery": "Recovery after power-up and after each select change, OUT - VREF near 0.1 V at gain 32",
+    "mode_recovery_full_scale": "Recovery after a change between gains 8 and 32, OUT - VREF at +0.5 or -0.5 V "
+                                "at gain 32",
     "mode_gain_error_00": "Gain error at select code 00 (gain 8)",
     "mode_gain_error_01": "Gain error at select code 01 (gain 32)",
     "mode_gain_error_10": "Gain error at select code 10 (gain 8)",
@@ -827,6 +829,11 @@ def document(config_path, corners, lines, report, commit, changes, figures, run)
     parts.append(paragraph("The gain is set by SEL32 alone, because SEL32 takes priority in the select decode "
                            "of the gain network. Codes are written SEL8 first. The gain error at each code is a "
                            "row of the electrical characteristics."))
+    parts.append(paragraph("After SEL32 changes, OUT - VREF settles to 0.5 mV of its new value (0.1 % of "
+                           "0.5 V) in a time that grows with its step. The SoC should wait the recovery at full "
+                           "scale of the electrical characteristics after a change of gain. The row of power-up "
+                           "and each select change, with its shorter time, is measured with OUT - VREF near 0.1 V "
+                           "at gain 32."))
     parts.append(list_table(("code", "SEL8", "SEL32", "gain"), CODES, (10, 10, 10, 10)))
 
     parts.append(heading("Power-down and chopped input", "-"))

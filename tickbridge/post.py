@@ -399,26 +399,42 @@ def chop():
     show("unlocked_offset_uv", offset / GAIN * 1e6, 4)
 
 
-def modes():
-    run = load("modes.raw")
+# the modes bench's runs: raw file and its events, each a name, the edge and the next edge. the
+# first run holds the bridge imbalance, the other two a full-scale output at gain 32
+MODE_RUNS = (
+    ("modes.raw", (("powerup", 5e-6, 40e-6), ("sel01", 40e-6, 65e-6), ("sel11", 65e-6, 90e-6),
+                   ("sel10", 90e-6, 115e-6))),
+    ("modes_full_high.raw", (("gain32_high", 5e-6, 30e-6), ("gain8_high", 30e-6, 55e-6))),
+    ("modes_full_low.raw", (("gain32_low", 5e-6, 30e-6), ("gain8_low", 30e-6, 55e-6))),
+)
+
+
+def recoveries(name, events):
+    """Time for OUT - VREF to enter the band about the mean of the last 2 us before the next event."""
+    run = load(name)
     time, out = run.scale, run["v(out)"] - run["v(vref)"]
-    events = [("powerup", 5e-6, 40e-6), ("sel01", 40e-6, 65e-6), ("sel11", 65e-6, 90e-6), ("sel10", 90e-6, 115e-6)]
-    recoveries = []
-    for name, start, stop in events:
+    times = []
+    for event, start, stop in events:
         inside = (time >= start) & (time <= stop)
         final = window(time, out, stop - 2e-6, stop)
         tail = (time >= stop - 2e-6) & inside
         if np.ptp(out[tail]) > BAND:
-            print(f"{name}: OUT still moves by {np.ptp(out[tail]) * 1e3:.2f} mV at the end of its phase")
+            print(f"{event}: OUT still moves by {np.ptp(out[tail]) * 1e3:.2f} mV at the end of its phase")
             recovery = (stop - start) * 1e6
         elif np.all(np.abs(out[inside] - final) <= BAND):
             recovery = 0.0
         else:
             recovery = measure.settling_time(time[inside], out[inside], start, final, BAND) * 1e6
-        show(f"recover_{name}_us", recovery, 4)
-        show(f"out_{name}_mv", final * 1e3, 4)
-        recoveries.append(recovery)
-    show("recover_us", max(recoveries), 4)
+        show(f"recover_{event}_us", recovery, 4)
+        show(f"out_{event}_mv", final * 1e3, 4)
+        times.append(recovery)
+    return times
+
+
+def modes():
+    (name, events), *full = MODE_RUNS
+    show("recover_us", max(recoveries(name, events)), 4)
+    show("recover_full_scale_us", max(time for name, events in full for time in recoveries(name, events)), 4)
 
 
 # the wake-up run starts in PD with the reference off, and PD falls at WAKE_EDGE with the
