@@ -1,3 +1,4 @@
+import math
 import pathlib
 import subprocess
 
@@ -20,3 +21,15 @@ def figures(output):
         if equals:
             values[name] = float(number)
     return values
+
+
+def post_figures(step, folder, monkeypatch, capsys):
+    """Figures that a post script prints from the raw files in folder."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    step()
+    return figures(capsys.readouterr().out)
+
+
+def settling_us(tau_us, step, band=0.5e-3):
+    """Time for an exponential of time constant tau_us to settle a step into band."""
+    return tau_us * math.log(abs(step) / band)

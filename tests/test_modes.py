@@ -1,18 +1,16 @@
-import math
-
 import pytest
 
-from casedeck import CASES, figures, run_case
+from casedeck import CASES, post_figures, run_case, settling_us
 from tickbridge import post
 
-# exponential settling into a 0.5 mV band, tau times the log of the step over the band
-POWERUP_US = 1.0 * math.log(0.025 / 0.5e-3)
-SEL01_US = 1.5 * math.log(0.075 / 0.5e-3)
-SEL10_US = 0.7 * math.log(0.075 / 0.5e-3)
-GAIN32_HIGH_US = 2.0 * math.log(0.375 / 0.5e-3)
-GAIN8_HIGH_US = 1.0 * math.log(0.375 / 0.5e-3)
-GAIN32_LOW_US = 1.2 * math.log(0.375 / 0.5e-3)
-GAIN8_LOW_US = 1.8 * math.log(0.375 / 0.5e-3)
+# exponential settling into a 0.5 mV band
+POWERUP_US = settling_us(1.0, 0.025)
+SEL01_US = settling_us(1.5, 0.075)
+SEL10_US = settling_us(0.7, 0.075)
+GAIN32_HIGH_US = settling_us(2.0, 0.375)
+GAIN8_HIGH_US = settling_us(1.0, 0.375)
+GAIN32_LOW_US = settling_us(1.2, 0.375)
+GAIN8_LOW_US = settling_us(1.8, 0.375)
 
 
 @pytest.fixture
@@ -21,9 +19,7 @@ def deck():
 
 
 def run_post(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    post.modes()
-    return figures(capsys.readouterr().out)
+    return post_figures(post.modes, folder, monkeypatch, capsys)
 
 
 def test_known_waveforms(tmp_path, monkeypatch, capsys, deck):

@@ -1,14 +1,12 @@
-import math
-
 import pytest
 
-from casedeck import CASES, figures, run_case
+from casedeck import CASES, post_figures, run_case, settling_us
 from tickbridge import post
 
 # exponential settling into a 0.5 mV band
-WAKE_US = 1.0 * math.log(0.5 / 0.5e-3)
-RECOVER_PD1_US = 0.5 * math.log(0.425 / 0.5e-3)
-RECOVER_PD2_US = 2.0 * math.log(0.625 / 0.5e-3)
+WAKE_US = settling_us(1.0, 0.5)
+RECOVER_PD1_US = settling_us(0.5, 0.425)
+RECOVER_PD2_US = settling_us(2.0, 0.625)
 
 
 @pytest.fixture
@@ -17,9 +15,7 @@ def deck():
 
 
 def run_post(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    post.powerdown()
-    return figures(capsys.readouterr().out)
+    return post_figures(post.powerdown, folder, monkeypatch, capsys)
 
 
 def test_known_waveforms(tmp_path, monkeypatch, capsys, deck):

@@ -55,6 +55,15 @@ end simulates their extractions, and the macro that places them is delivered as 
 The subcircuit tickbridge takes its ports in the order VDD VSS INP INN IBIAS SEL8 SEL32 PD CHOP
 OUT VREF.
 
+A change of SEL32 steps OUT - VREF by three quarters of its value at gain 32. OUT - VREF settles to
+0.5 mV of its new value (0.1 % of 0.5 V) in a time that grows with that step, so the SoC should
+wait the recovery at full scale of the results table after a change of gain. The modes bench times
+the select changes twice. Its first run has a bridge imbalance of 0.002 of VDD, which puts OUT -
+VREF at 0.026 V at gain 8 and 0.104 V at gain 32 at 1.62 V, and also times the power-up. Two more
+runs have the bridge balanced and a clean source of +15.625 mV and then -15.625 mV in series with
+INP, for +0.5 and -0.5 V at gain 32, and SEL32 rises at 5 us and falls at 30 us. The ADC's switches
+stay in track in each run.
+
 ## Power-down
 
 PD high turns every current of the IP off. The bias block pulls its NMOS lines (VBN_IN, VCN) to
@@ -406,14 +415,17 @@ the gain error 0.76 % (ff_hot, 2 %) and the settling 9.5 us (ss_hot, 15 us).
 ## Results
 
 Every figure of the front end comes from `signoff run signoff/tickbridge.toml` at commit e940f39
-(SIGNOFF PASS), which simulates all five cells from their extracted layouts (Magic, capacitance
+(SIGNOFF PASS), unless its row names another commit, which simulates all five cells from their extracted layouts (Magic, capacitance
 only). The same command at commit 691db93, which adds the sequencer's rows, gave the same value
 for each of the 589 figures of that run in spec/values.csv, and ends in SIGNOFF OPEN on the
-sequencer's cell area alone (section Global-chop sequencer). doc/datasheet.rst is generated from
-the run at 691db93 and gives each row with its limit. The
+sequencer's cell area alone (section Global-chop sequencer). The run at commit b47af0a adds the
+modes bench's select changes at full scale and their row, and ends in SIGNOFF OPEN on the same row
+(71 of 72 rows met, 4 of 4 faults caught, 844 s for the rows). doc/datasheet.rst is generated from
+it and gives each row with its limit. Against the datasheet of the run at 691db93 it differs only
+in the recovery rows of the modes bench, and every value of every other row is the same. The
 figures of each cell alone and of the macro are in the section Layout, from the runs of their own
 configurations. The slew rates come from `signoff sim signoff/tickbridge.toml slew --samples 0`
-at the same commit, because no row uses that bench and the sign-off leaves it out.
+at commit e940f39, because no row uses that bench and the sign-off leaves it out.
 Mismatch columns give the worst of 10 fixed-seed samples at each of the four locked corners (40 in
 all), and for the residual offset at each of the five corners (50 in all). Corners: tt is tt,
 1.8 V, 27 C; ss_cold is ss, 1.62 V, -40 C with resistors and capacitors high; ss_hot is ss,
@@ -455,7 +467,8 @@ figure is in the normal mode (PD low, CHOP low) unless its row names a mode.
 | slew rate of diffamp, rise / fall, V/us (e940f39) | | 1.3 / 15.4 | 1.1 / 13.7 | 1.2 / 13.2 | 1.5 / 17.1 | 1.3 / 15.2 | |
 | slew rate of the VREF buffer, rise / fall, V/us (e940f39) | | 0.9 / 4.4 | 0.8 / - | 0.9 / 3.9 | 1.0 / 5.1 | 1.0 / 4.6 | |
 | supply current, uA | 400 (tt) | 272 | |  | |  | |
-| recovery after power-up and select changes, us | 15 (own) | 5.6 | 6.2 | 7.0 | 5.2 | 6.0 | |
+| recovery after power-up and select changes, OUT - VREF near 0.1 V at gain 32, us | 15 (own) | 5.6 | 6.2 | 7.0 | 5.2 | 6.0 | |
+| recovery after a change between gains 8 and 32, OUT - VREF at ±0.5 V at gain 32, us (b47af0a) | 15 (own) | 7.1 | 8.2 | 9.2 | 6.6 | 7.6 | |
 | least Vds - Vdsat, switches and dummies excepted, mV | 50 (own) | 80 | 69 | 80 | 85 | 67 | |
 | chopper gate on resistance, worst gate, Ohm | 1000 (own) | 61 | 273 | 157 | 40 | 56 | |
 | input offset, mean and 3 sigma, mV (stretch) | 10 | |  | |  | | -0.11 and 4.52 (20 samples, tt) |
