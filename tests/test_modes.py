@@ -53,6 +53,12 @@ def test_output_still_moving_is_caught(tmp_path, monkeypatch, capsys, deck):
     assert values["recover_full_scale_us"] == pytest.approx(25)
 
 
+def test_select_change_that_never_took_fails(tmp_path, monkeypatch, capsys, deck):
+    run_case(tmp_path, deck.replace("alterparam v1=-0.5", "alterparam v1=-0.125"))
+    with pytest.raises(SystemExit):
+        run_post(tmp_path, monkeypatch, capsys)
+
+
 def test_missing_run_fails(tmp_path, monkeypatch, capsys, deck):
     run_case(tmp_path, deck)
     (tmp_path / "modes_full_low.raw").unlink()

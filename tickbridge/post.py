@@ -399,13 +399,14 @@ def chop():
     show("unlocked_offset_uv", offset / GAIN * 1e6, 4)
 
 
-# the modes bench's runs: raw file and its events, each a name, the edge and the next edge. the
-# first run holds the bridge imbalance, the other two a full-scale output at gain 32
+# the modes bench's runs: raw file and its events, each a name, the edge, the next edge and the
+# level of OUT - VREF that it must reach. the first run holds the bridge imbalance, whose level
+# goes unchecked, the other two a full-scale output at gain 32
 MODE_RUNS = (
-    ("modes.raw", (("powerup", 5e-6, 40e-6), ("sel01", 40e-6, 65e-6), ("sel11", 65e-6, 90e-6),
-                   ("sel10", 90e-6, 115e-6))),
-    ("modes_full_high.raw", (("gain32_high", 5e-6, 30e-6), ("gain8_high", 30e-6, 55e-6))),
-    ("modes_full_low.raw", (("gain32_low", 5e-6, 30e-6), ("gain8_low", 30e-6, 55e-6))),
+    ("modes.raw", (("powerup", 5e-6, 40e-6, None), ("sel01", 40e-6, 65e-6, None),
+                   ("sel11", 65e-6, 90e-6, None), ("sel10", 90e-6, 115e-6, None))),
+    ("modes_full_high.raw", (("gain32_high", 5e-6, 30e-6, STEP), ("gain8_high", 30e-6, 55e-6, STEP / 4))),
+    ("modes_full_low.raw", (("gain32_low", 5e-6, 30e-6, -STEP), ("gain8_low", 30e-6, 55e-6, -STEP / 4))),
 )
 
 
@@ -414,13 +415,16 @@ def recoveries(name, events):
     run = load(name)
     time, out = run.scale, run["v(out)"] - run["v(vref)"]
     times = []
-    for event, start, stop in events:
+    for event, start, stop, expected in events:
         inside = (time >= start) & (time <= stop)
         final = window(time, out, stop - 2e-6, stop)
         tail = (time >= stop - 2e-6) & inside
         if np.ptp(out[tail]) > BAND:
             print(f"{event}: OUT still moves by {np.ptp(out[tail]) * 1e3:.2f} mV at the end of its phase")
             recovery = (stop - start) * 1e6
+        # a select change that never took would read as no recovery at all
+        elif expected is not None and abs(final - expected) > 0.05 * STEP:
+            raise SystemExit(f"{event}: OUT - VREF settles at {final:.4f} V, expected near {expected:.4f} V")
         elif np.all(np.abs(out[inside] - final) <= BAND):
             recovery = 0.0
         else:
