@@ -12,7 +12,7 @@ write modes.raw v(out) v(vref) v(vdd) v(sel8) v(sel32)
 
 * select changes at full scale: bridge balanced, a clean source in series with INP sets OUT - VREF
 * to +0.5 V and then -0.5 V at gain 32, and SEL32 rises at 5 us and falls at 30 us. the imbalance
-* above moves OUT - VREF by 0.1 V at most, and the recovery grows with the step
+* above moves OUT - VREF by 0.1 to 0.13 V at gain 32, and the recovery grows with the step
 alterparam powerup=0
 alterparam imb=0
 alterparam vsig=15.625m

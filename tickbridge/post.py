@@ -436,9 +436,9 @@ def recoveries(name, events):
 
 
 def modes():
-    (name, events), *full = MODE_RUNS
-    show("recover_us", max(recoveries(name, events)), 4)
-    show("recover_full_scale_us", max(time for name, events in full for time in recoveries(name, events)), 4)
+    first, *full = MODE_RUNS
+    show("recover_us", max(recoveries(*first)), 4)
+    show("recover_full_scale_us", max(time for run in full for time in recoveries(*run)), 4)
 
 
 # the wake-up run starts in PD with the reference off, and PD falls at WAKE_EDGE with the
